@@ -1,0 +1,31 @@
+* Bench-side system around albrix_system: supplies, reference, bias, clock, reset
+* The deck adds its input sources on inp_src and inn_src and instantiates the converter.
+
+* supplies
+VDD avdd 0 {vdd}
+VDDD dvdd 0 {vdd}
+
+* reference buffer, 10 ohm each
+VREFP refp_src 0 0.88
+RREFP refp_src refp 10
+VREFN refn_src 0 0.72
+RREFN refn_src refn 10
+
+* bias from the system
+IBIAS avdd ibias 10u
+
+* clock, 500 MHz from 50 ohm with 50 ps edges
+VCLK clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
+RCLK clk_src clk 50
+
+* reset released once supplies and reference are up
+VRST rst_n 0 pwl(0 0 4n 0 4.05n {vdd})
+
+* logic
+.model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
+.model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)
+.model logic_zero d_pulldown (load=0)
+
+* input, 200 ohm per side
+RINP inp_src inp 200
+RINN inn_src inn 200

@@ -1,0 +1,134 @@
+* Albrix decision time and kickback of cmp_t140 at its own threshold, both priors
+
+.include benches/cmp_fixture.spice
+.csparam vsup={vdd}
+
+.control
+let half = vsup/2
+let lo = vector(4)*0
+let hi = vector(4)*0
+let dec = vector(4)*0
+let lo[0] = 0
+let hi[0] = 0.32
+let lo[1] = 0
+let hi[1] = 0.32
+let lo[2] = -0.16
+let hi[2] = 0.16
+let lo[3] = -0.16
+let hi[3] = 0.16
+
+* threshold at code 16 after each prior, to 0.08 mV
+let step = 0
+while step lt 12
+  let mid = (lo + hi)/2
+  let xp = mid[0]/2
+  let xn = -mid[0]/2
+  alter vtpa = $&xp
+  alter vtna = $&xn
+  let xp = mid[1]/2
+  let xn = -mid[1]/2
+  alter vtpb = $&xp
+  alter vtnb = $&xn
+  let xp = mid[2]/2
+  let xn = -mid[2]/2
+  alter vtpc = $&xp
+  alter vtnc = $&xn
+  let xp = mid[3]/2
+  let xn = -mid[3]/2
+  alter vtpd = $&xp
+  alter vtnd = $&xn
+  save deca decb decc decd
+  tran 5p 4.35n
+  let last = length(time) - 1
+  let dec[0] = deca[last]
+  let dec[1] = decb[last]
+  let dec[2] = decc[last]
+  let dec[3] = decd[last]
+  destroy all
+  let k = 0
+  while k lt 4
+    if dec[k] gt half
+      let hi[k] = mid[k]
+    else
+      let lo[k] = mid[k]
+    end
+    let k = k + 1
+  end
+  let step = step + 1
+end
+let threshold = (lo + hi)/2
+let t140_p0 = 1000*threshold[0]
+let t140_p1 = 1000*threshold[1]
+echo "threshold_prior0_mv = $&t140_p0"
+echo "threshold_prior1_mv = $&t140_p1"
+
+* 2 mV above and below each threshold
+* The split is |OUTP - OUTN| reaching half the supply, from the test edge at
+* the comparator's clock pin. The kick is the input's departure from the test
+* value behind 200 ohm, over the test conversion and its reset.
+let worst_time = 0
+let worst_kick = 0
+let differ = 1
+foreach sign 1 -1
+  let test = threshold + $sign*0.002
+  let xp = test[0]/2
+  let xn = -test[0]/2
+  alter vtpa = $&xp
+  alter vtna = $&xn
+  let xp = test[1]/2
+  let xn = -test[1]/2
+  alter vtpb = $&xp
+  alter vtnb = $&xn
+  let xp = test[2]/2
+  let xn = -test[2]/2
+  alter vtpc = $&xp
+  alter vtnc = $&xn
+  let xp = test[3]/2
+  let xn = -test[3]/2
+  alter vtpd = $&xp
+  alter vtnd = $&xn
+  save clk deca decb inpa inna inpb innb xa.xcore.outp xa.xcore.outn xb.xcore.outp xb.xcore.outn
+  tran 2p 4.35n
+  let last = length(time) - 1
+  let want = ($sign + 1)/2*vsup
+  if abs(deca[last] - want) gt half
+    let differ = 0
+  end
+  if abs(decb[last] - want) gt half
+    let differ = 0
+  end
+  let split_a = abs(v(xa.xcore.outp) - v(xa.xcore.outn))
+  let split_b = abs(v(xb.xcore.outp) - v(xb.xcore.outn))
+  meas tran edge_at when v(clk)=half rise=2
+  meas tran split_a_at when split_a=half rise=1 td=2.3n
+  meas tran split_b_at when split_b=half rise=1 td=2.3n
+  if split_a_at - edge_at gt worst_time
+    let worst_time = split_a_at - edge_at
+  end
+  if split_b_at - edge_at gt worst_time
+    let worst_time = split_b_at - edge_at
+  end
+  let kick_a = abs(v(inpa) - v(inna) - test[0])
+  let kick_b = abs(v(inpb) - v(innb) - test[1])
+  meas tran kick_a_max max kick_a from=2.3n to=4.35n
+  meas tran kick_b_max max kick_b from=2.3n to=4.35n
+  if kick_a_max gt worst_kick
+    let worst_kick = kick_a_max
+  end
+  if kick_b_max gt worst_kick
+    let worst_kick = kick_b_max
+  end
+  destroy all
+end
+
+* a decision time counts only where the two decisions differ
+let kickback = 1000*worst_kick
+echo "kickback_mv = $&kickback"
+if differ eq 1
+  let decision = 1e9*worst_time
+  echo "decision_ns = $&decision"
+else
+  echo "decision: the decisions at plus and minus 2 mV do not differ, no decision time"
+end
+.endc
+.end

@@ -1,0 +1,224 @@
+"""Measurements shared by the bench post scripts."""
+import math
+import warnings
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (time and value column pairs) into arrays."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError, UserWarning) as err:
+        raise MeasureError(f"{path}: {err}") from err
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns for {names}, "
+                           f"found {table.shape[1]} in {table.shape[0]} rows")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not a number")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def rising_edges(time, wave, level):
+    """Times at which wave crosses level upwards, interpolated."""
+    above = wave >= level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[idx], time[idx + 1]
+    v0, v1 = wave[idx], wave[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_at(time, wave, instants):
+    if len(instants) and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError("sample instant outside the record")
+    return np.interp(instants, time, wave)
+
+
+def bits_to_codes(bit_waves, vdd):
+    """Sampled logic levels, least significant bit first, to integer codes."""
+    codes = np.zeros(len(bit_waves[0]), dtype=int)
+    for weight, wave in enumerate(bit_waves):
+        wave = np.asarray(wave)
+        if np.any((wave > 0.2 * vdd) & (wave < 0.8 * vdd)):
+            raise MeasureError("a code bit is between logic levels at its sample instant")
+        codes += (wave >= 0.5 * vdd).astype(int) << weight
+    return codes
+
+
+# spectrum
+
+def enob(codes, signal_bin):
+    """ENOB of a coherent record from its SINAD; DC is left out, everything else is error."""
+    codes = np.asarray(codes, dtype=float)
+    n = len(codes)
+    if n < 16 or not 0 < signal_bin < n // 2:
+        raise MeasureError(f"signal bin {signal_bin} does not fit a record of {n}")
+    if math.gcd(signal_bin, n) != 1:
+        raise MeasureError(f"bin {signal_bin} is not coprime to {n}: the record repeats itself")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = power[signal_bin]
+    error = power[1:].sum() - signal
+    if signal <= 0:
+        raise MeasureError("no signal in the record")
+    if error <= 0:
+        return math.inf
+    sinad_db = 10 * math.log10(signal / error)
+    return (sinad_db - 1.76) / 6.02
+
+
+# transfer curve from a rising ramp
+
+def ramp_transitions(inputs, codes, full_scale_codes=16):
+    """Transition levels T[k] (first input at which code reaches k) of a rising ramp."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if len(inputs) != len(codes) or len(codes) < 2:
+        raise MeasureError("ramp record is empty or its columns differ in length")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("ramp input does not rise")
+    if codes.min() < 0 or codes.max() >= full_scale_codes:
+        raise MeasureError("code out of range")
+    levels = {}
+    for k in range(1, full_scale_codes):
+        hit = np.nonzero(codes >= k)[0]
+        if len(hit) and hit[0] > 0:
+            levels[k] = 0.5 * (inputs[hit[0] - 1] + inputs[hit[0]])
+    return levels
+
+
+def reversals(codes):
+    """Code drops plus codes that first appear before the code below them."""
+    codes = np.asarray(codes, dtype=int)
+    drops = int(np.sum(np.diff(codes) < 0))
+    first = {}
+    for n, code in enumerate(codes):
+        first.setdefault(int(code), n)
+    out_of_order = sum(1 for k in first if k - 1 in first and first[k] < first[k - 1])
+    return drops + out_of_order
+
+
+def worst_transition_error(levels, lsb, centre_code=8):
+    """Largest distance of a transition from its ideal level (k - centre) * lsb."""
+    if not levels:
+        raise MeasureError("no transition in the record")
+    return max(abs(level - (k - centre_code) * lsb) for k, level in levels.items())
+
+
+# threshold from a prior-alternating ramp
+
+def threshold(inputs, decisions):
+    """Input level at which the decisions of one prior change from 0 to 1."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if len(inputs) != len(decisions) or len(inputs) < 2:
+        raise MeasureError("threshold record is empty or its columns differ in length")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("a decision is neither 0 nor 1")
+    order = np.argsort(inputs)
+    inputs, decisions = inputs[order], decisions[order]
+    ones = np.nonzero(decisions == 1)[0]
+    zeros = np.nonzero(decisions == 0)[0]
+    if not len(ones) or not len(zeros):
+        raise MeasureError("the ramp does not cross the threshold")
+    if zeros[-1] > ones[0]:
+        raise MeasureError("decisions are not monotonic in the input")
+    return 0.5 * (inputs[zeros[-1]] + inputs[ones[0]])
+
+
+def prior_thresholds(inputs, priors, decisions):
+    """Thresholds after a forced 0 and after a forced 1."""
+    inputs, priors, decisions = (np.asarray(a) for a in (inputs, priors, decisions))
+    result = {}
+    for prior in (0, 1):
+        pick = priors == prior
+        if not np.any(pick):
+            raise MeasureError(f"no test conversion after prior {prior}")
+        result[prior] = threshold(inputs[pick], decisions[pick])
+    return result
+
+
+# decision time
+
+def decision_times(time, clock, out_p, out_n, vdd):
+    """From each rising clock edge to the first half-supply split of the outputs."""
+    edges = rising_edges(time, clock, 0.5 * vdd)
+    if not len(edges):
+        raise MeasureError("no rising clock edge")
+    split = np.abs(out_p - out_n)
+    result = []
+    for edge in edges:
+        late = (time > edge) & (split >= 0.5 * vdd)
+        idx = np.nonzero(late)[0]
+        if not len(idx):
+            raise MeasureError(f"outputs never split after the edge at {edge:.4g} s")
+        k = idx[0]
+        t0, t1 = time[k - 1], time[k]
+        s0, s1 = split[k - 1], split[k]
+        crossing = t1 if s1 == s0 or t0 < edge else t0 + (0.5 * vdd - s0) * (t1 - t0) / (s1 - s0)
+        result.append(crossing - edge)
+    return np.array(result)
+
+
+# whole-ADC records
+
+def calibrated_start(time, cal_done, cal_sat, vdd):
+    """Time at which CAL_DONE rose, provided CAL_SAT never did.
+
+    Both are judged at three quarters of the supply, above the half-supply
+    level that the logic's outputs show while they are still unknown.
+    """
+    if np.any(cal_sat >= 0.75 * vdd):
+        raise MeasureError("CAL_SAT rose: a search ended at code 0 or 31")
+    rises = rising_edges(time, cal_done, 0.75 * vdd)
+    if not len(rises):
+        raise MeasureError("CAL_DONE never rose")
+    return rises[0]
+
+
+def code_record(time, waves, vdd, start, count, settle=0.5):
+    """Codes at the first count rising edges of clkd after start.
+
+    Each code is read settle of a period after its edge, when the output
+    registers and the bridges have settled.
+    """
+    edges = rising_edges(time, waves["clkd"], 0.5 * vdd)
+    edges = edges[edges >= start]
+    if len(edges) < count + 1:
+        raise MeasureError(f"only {len(edges)} clock edges after CAL_DONE, {count + 1} needed")
+    period = np.median(np.diff(edges))
+    instants = edges[:count] + settle * period
+    bits = [sample_at(time, waves[f"code{b}"], instants) for b in range(4)]
+    return edges[:count + 1], bits_to_codes(bits, vdd)
+
+
+def dec_delays(time, clkd, decs, vdd, start, stop):
+    """Delays of every DEC change in [start, stop) from the last rising edge of CLKD."""
+    edges = rising_edges(time, clkd, 0.5 * vdd)
+    delays = []
+    for wave in decs:
+        above = wave >= 0.5 * vdd
+        idx = np.nonzero(above[:-1] != above[1:])[0]
+        for k in idx:
+            t0, t1 = time[k], time[k + 1]
+            v0, v1 = wave[k], wave[k + 1]
+            change = t0 + (0.5 * vdd - v0) * (t1 - t0) / (v1 - v0)
+            if not start <= change < stop:
+                continue
+            before = edges[edges <= change]
+            if not len(before):
+                raise MeasureError("a DEC change comes before the first CLKD edge")
+            delays.append(change - before[-1])
+    if not delays:
+        raise MeasureError("no DEC change in the record")
+    return np.array(delays)

@@ -1,0 +1,28 @@
+* clock_buffer: tapered inverter chains for the comparators (CLKA) and the logic (CLKD)
+
+.subckt clock_buffer CLK CLKA CLKD VDD VSS
+
+* shared input stage, small to keep the load on the system clock low
+XA1N clk_b CLK VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0
+XA1P clk_b CLK VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0
+XW1 clk_b VSS cparasitic c=2f
+
+* comparator branch, taper about 2.5 into 0.3 pF
+* The last stage is the smallest that keeps the 20-80% edge under 60 ps at
+* ss_hot, because its gate capacitance sets most of the power above the load.
+XA2N a2 clk_b VSS VSS sg13_lv_nmos w=3.4u l=0.13u ng=1 as=0
+XA2P a2 clk_b VDD VDD sg13_lv_pmos w=6.8u l=0.13u ng=3 as=0
+XW2 a2 VSS cparasitic c=2f
+XA3N a3 a2 VSS VSS sg13_lv_nmos w=8.5u l=0.13u ng=4 as=0
+XA3P a3 a2 VDD VDD sg13_lv_pmos w=17u l=0.13u ng=8 as=0
+XW3 a3 VSS cparasitic c=3f
+XA4N CLKA a3 VSS VSS sg13_lv_nmos w=23u l=0.13u ng=11 as=0
+XA4P CLKA a3 VDD VDD sg13_lv_pmos w=46u l=0.13u ng=23 as=0
+
+* logic branch
+* CLKD taps the first stage, so it leads CLKA by the delay of stages 2 to 4
+* minus one light stage, about 0.1 ns at tt. DEC then changes after CLKD.
+XD1N CLKD clk_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0
+XD1P CLKD clk_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0
+
+.ends clock_buffer

@@ -1,0 +1,14 @@
+* Comparator with a built-in threshold of +40 mV
+.include comparator_core.spice
+
+.subckt cmp_t040 INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC VDD VSS
+XCORE INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC
++ GP GN DP DN TAIL VDD VSS comparator_core tail=32
+
+* input pair
+XMP DP GP TAIL VSS sg13_lv_nmos w=1.6u l=0.2u ng=2 as=0
+XMN DN GN TAIL VSS sg13_lv_nmos w=2.24u l=0.2u ng=2 as=0
+
+* channel-charge dummy
+XMD TAIL GP TAIL VSS sg13_lv_nmos w=0.22u l=0.2u ng=1 as=0
+.ends cmp_t040

@@ -1,0 +1,132 @@
+* Shared part of the cmp_tNNN comparators
+* The input pair and its channel-charge dummy live in each cmp_tNNN, on GP GN DP DN TAIL.
+
+.subckt comparator_core INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC
++ GP GN DP DN TAIL VDD VSS tail=32
+
+* mode buffers
+XICB CALENB CALEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0 $ drives eight mux gates
+XICBN CALENB CALEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
+XICA CALENA CALENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
+XICAN CALENA CALENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
+
+* input mux
+* The PMOS half does most of the work at the 0.8 V common mode. Together the
+* pair stays near 200 ohm, so the gate pole is about 10 ps behind the source.
+XMSPN INP CALENB GP VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0 $ minimum length for low on-resistance
+XMSPP INP CALENA GP VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=0 $ twice the NMOS for hole mobility
+XMSNN INN CALENB GN VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0
+XMSNP INN CALENA GN VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=0
+XMCPN CALP CALENA GP VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0 $ same as the signal side, so taps see the same path
+XMCPP CALP CALENB GP VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=0
+XMCNN CALN CALENA GN VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0
+XMCNP CALN CALENB GN VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=0
+
+* biased tail
+XMTB TAILB VBN VSS VSS sg13_lv_nmos w={tail*1u} l=0.5u ng={tail} as=0 $ units of the 10 uA tail_bias device, 32 for 0.7 ns at ss_cold
+XMTS TAIL CLK TAILB VSS sg13_lv_nmos w=8u l=0.13u ng=8 as=0 $ about 25 mV drop at 320 uA, to leave the bias device its headroom at ss_cold
+
+* cascode isolation
+* Gates sit on VDD. The latch nodes regenerate behind these devices, so their
+* fast swing reaches the input gates only through two overlap capacitances.
+XMKP XP VDD DP VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0 $ twice the latch NMOS, small drop at 160 uA
+XMKN XN VDD DN VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0
+
+* latch
+XMLNP OUTN OUTP XP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0 $ regeneration gm against about 8 fF
+XMLNN OUTP OUTN XN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0
+XMLPP OUTN OUTP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0 $ restores the winning output only
+XMLPN OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0
+
+* reset
+* The pair drains are reset as well. Left to recharge through the cascodes in
+* subthreshold, they kept the previous decision and moved the threshold.
+XMRON OUTN CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0 $ full reset well inside 1 ns
+XMROP OUTP CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0
+XMRXP XP CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0
+XMRXN XN CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0
+XMRDP DP CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0 $ recharges the trim bank (about 15 fF) in 0.3 ns
+XMRDN DN CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0
+
+* trim bit buffers
+* Driver widths are proportional to the units they drive (0.2 um of NMOS a
+* unit). While DP and DN fall, the varactor channels return their charge
+* through these drivers. With equal drivers the sixteen-unit bit lagged and
+* lost up to 4% of its weight at ff_cold.
+XIT0B TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0
+XIT0BN TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0
+XIT0A TA0 TB0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0
+XIT0AN TA0 TB0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0
+XIT1B TB1 TRIM1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0
+XIT1BN TB1 TRIM1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0
+XIT1A TA1 TB1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0
+XIT1AN TA1 TB1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0
+XIT2B TB2 TRIM2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0
+XIT2BN TB2 TRIM2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0
+XIT2A TA2 TB2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0
+XIT2AN TA2 TB2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0
+XIT3B TB3 TRIM3 VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 as=0
+XIT3BN TB3 TRIM3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0
+XIT3A TA3 TB3 VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 as=0
+XIT3AN TA3 TB3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0
+XIT4B TB4 TRIM4 VDD VDD sg13_lv_pmos w=6.4u l=0.13u ng=4 as=0
+XIT4BN TB4 TRIM4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0
+XIT4A TA4 TB4 VDD VDD sg13_lv_pmos w=6.4u l=0.13u ng=4 as=0
+XIT4AN TA4 TB4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0
+
+* trim varactors
+* A unit is inverted (full gate capacitance) while its channel side is low and
+* depleted while it is high. Bit b puts 2^b units on DP when set and on DN when
+* clear, so the node loads do not depend on the code.
+* The unit is long for its area because its overlap capacitance does not switch.
+* At l=0.2u the step at ss_cold was 3.2 mV with 30% more capacitance.
+XVP0 TB0 DP TB0 VSS sg13_lv_nmos w=0.3u l=0.23u ng=1 as=0 $ unit, about 3.4 mV at ss_cold and 5.6 mV at ff_cold
+XVN0 TA0 DN TA0 VSS sg13_lv_nmos w=0.3u l=0.23u ng=1 as=0
+XVP1 TB1 DP TB1 VSS sg13_lv_nmos w=0.6u l=0.23u ng=2 as=0
+XVN1 TA1 DN TA1 VSS sg13_lv_nmos w=0.6u l=0.23u ng=2 as=0
+XVP2 TB2 DP TB2 VSS sg13_lv_nmos w=1.2u l=0.23u ng=4 as=0
+XVN2 TA2 DN TA2 VSS sg13_lv_nmos w=1.2u l=0.23u ng=4 as=0
+XVP3 TB3 DP TB3 VSS sg13_lv_nmos w=2.4u l=0.23u ng=8 as=0
+XVN3 TA3 DN TA3 VSS sg13_lv_nmos w=2.4u l=0.23u ng=8 as=0
+XVP4 TB4 DP TB4 VSS sg13_lv_nmos w=4.8u l=0.23u ng=16 as=0
+XVN4 TA4 DN TA4 VSS sg13_lv_nmos w=4.8u l=0.23u ng=16 as=0
+
+* calibration half unit
+XVPC CALENA DP CALENA VSS sg13_lv_nmos w=0.15u l=0.23u ng=1 as=0 $ half unit at minimum width, on DP while CALEN is low
+XVNC CALENB DN CALENB VSS sg13_lv_nmos w=0.15u l=0.23u ng=1 as=0 $ on DN while CALEN is high
+
+* output buffers
+* Two inverters a side keep the latch state off OUTP and OUTN. A NAND input
+* loads its node differently with the other input high or low, and that made
+* the threshold follow the previous decision.
+XBP1 OPB OUTP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0 $ light load on the latch outputs
+XBN1 OPB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
+XBP2 OPA OPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
+XBN2 OPA OPB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0
+XBP3 ONB OUTN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0
+XBN3 ONB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
+XBP4 ONA ONB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
+XBN4 ONA ONB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0
+
+* SR latch
+XSDP DEC ONA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0 $ drives one flop input and its wire
+XSDQ DEC DECB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
+XSDN DEC ONA SDM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0
+XSDM SDM DECB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0
+XSBP DECB OPA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
+XSBQ DECB DEC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
+XSBN DECB OPA SBM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0
+XSBM SBM DEC VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0
+
+* wire loads
+XCWGP GP VSS cparasitic c=2f
+XCWGN GN VSS cparasitic c=2f
+XCWDP DP VSS cparasitic c=1f
+XCWDN DN VSS cparasitic c=1f
+XCWXP XP VSS cparasitic c=1.5f
+XCWXN XN VSS cparasitic c=1.5f
+XCWOP OUTP VSS cparasitic c=1f
+XCWON OUTN VSS cparasitic c=1f
+XCWT TAIL VSS cparasitic c=1f
+XCWD DEC VSS cparasitic c=1f
+.ends comparator_core

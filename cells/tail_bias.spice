@@ -1,0 +1,22 @@
+* tail_bias: 10 uA unit mirror with a large VBN decoupling capacitor
+
+.subckt tail_bias IBIAS VBN VDD VSS
+
+* unit diode, matches one finger of the comparator tails (w=1u l=0.5u)
+XM1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0
+XW1 IBIAS VSS cparasitic c=5f
+
+* about 1 kohm, so the tail kick stays off the IBIAS pin
+XR1 IBIAS VBN VSS rppd w=1u l=3.7u
+
+* decoupling
+* Fifteen k=8 tails return about 4 fC each to VBN at the evaluation edge, so a
+* 1 mV dip needs about 55 pF. An NMOS gate is used because VBN sits near 0.45 V,
+* already in inversion at every corner, and is referenced to VSS like the tails.
+* Fingers are kept at l=1u so the channel charges in a small part of the edge.
+XC1 VSS VBN VSS VSS sg13_lv_nmos w=5000u l=1u ng=500 as=0
+
+* VBN route along the comparator row
+XW2 VBN VSS cparasitic c=30f
+
+.ends tail_bias

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A CALEN unit of half a capacitor shifts the threshold by a quarter step, so the search lands up to three quarters of a step low and the residual exceeds 5 mV at a 5.4 mV step.
+     - blocks residual
+     - CALEN moves half a unit from one integrating node to the other, like a trim bit, which is half a step at constant load.
+     - trim bench (CALEN shift as a share of the step), residual row
+   * - R2
+     - The model's own search can end one code away from the transistor search, which puts the two transfer curves a step apart.
+     - blocks model agreement
+     - The agreement bench evaluates the model at the trim codes of the transistor run and only reports how many codes the model's own search reproduces.
+     - agreement bench (pending)
+   * - R3
+     - The unequal pair of cmp_t140 draws more channel charge on its wide side. On the shared calibration taps comparators 0 and 14 add up, while in conversion the mirrored pair cancels, so the trim is set against a shifted tap.
+     - risks residual
+     - A dummy gate on the narrow side balances the channel charge. Taps are decoupled and the search waits for them to settle. The residual bench calibrates comparators 0 and 14 together on shared taps and measures through the shared 200 ohm input.
+     - residual bench
+   * - R4
+     - A trim unit made of the smallest MIM capacitor needs integrating nodes of 105 fF or more, which breaks power and decision time.
+     - blocks power and decision time
+     - Trim units are kit MOS devices.
+     - trim bench, power row
+   * - R5
+     - The equal-width cmp_t000 has a 13% smaller trim step than cmp_t140, below 3 mV at the low end.
+     - risks trim step
+     - Every size has its pair and tail set so that its trim sensitivity is within 5% of cmp_t140's. The trim bench takes the union of both extreme cells.
+     - trim rows
+   * - R6
+     - Driving the outer comparator at 140 mV plus or minus 2 mV at a corner where its threshold has moved gives two equal decisions at large overdrive and a decision time that is too fast.
+     - risks decision time (false pass)
+     - The decision bench measures the threshold after each prior first and prints a decision time only when the two decisions at plus and minus 2 mV differ.
+     - decision bench
+   * - R7
+     - A ones-count encoder gives sixteen monotonic codes whatever the thresholds are, so the ramp rows pass after a failed calibration.
+     - risks ramp rows (false pass)
+     - Plain edge-and-OR-plane encoder. Whole-ADC benches print nothing unless CAL_DONE rose and CAL_SAT stayed low. The ramp counts drops and out-of-order transitions and prints the worst transition error. A planted fault reverses the calibration taps of the swapped cells.
+     - ramp and sine rows, planted fault on the sine row
+   * - R8
+     - CAL_DONE rose while the pipeline still held calibration decisions, so the first codes of a record were wrong.
+     - risks monotonicity and ENOB
+     - CAL_DONE rises four cycles after CALEN falls, and every record starts at CAL_DONE.
+     - logic Icarus test; logic bench (pending)
+   * - R9
+     - About 150 flops running at 500 MHz would take about 2.7 mW, which the analog power row cannot see.
+     - blocks the power limit in fact
+     - The calibration registers are clock-gated after the search. The flow will report logic power as an estimate.
+     - logic synthesis flop count; flow report (pending)
+   * - R10
+     - Benches that load VBN with one tail miss the dip that fifteen tails cause at the evaluation edge.
+     - risks trim step and agreement
+     - Benches that hold tail_bias load VBN with fifteen tails and print the dip, and the decoupling is sized for 1 mV.
+     - trim and residual benches
+   * - R11
+     - The CPU budget left out runs and used too low a rate.
+     - risks CI time
+     - Every bench is itemised and CI prints the CPU time of each run.
+     - CI log
+   * - S1
+     - If the reference buffer is still settling during the search, the outer taps are low, the search moves the thresholds inside the trim range, CAL_SAT stays low and the error stays until the next reset.
+     - risks every linearity figure in the field
+     - The datasheet's start-up sequence requires REFP and REFN settled within the ladder's error budget, and CLK running, before rst_n is released.
+     - datasheet start-up sequence
+   * - S2
+     - No bench checked that DEC changes inside the window that the logic's input delays assume (0.1 to 1.0 ns after CLKD), so a hold miss at the fast corner would mix two samples in one code.
+     - risks every code at the fast corner
+     - CLKD is taken ahead of CLKA in the clock buffer. The ramp bench measures DEC against CLKD at every corner, earliest after full-scale steps and latest at the ramp's small overdrive, and prints no ramp figure when either lies outside the window.
+     - ramp bench (dec_early_ns, dec_late_ns)

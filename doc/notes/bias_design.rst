@@ -1,0 +1,40 @@
+Tail bias
+=========
+
+The 10 uA from IBIAS flows into a diode-connected unit device (w=1u, l=0.5u),
+which is one finger of the comparator tails. VBN is taken from the diode through
+about 1 kohm of rppd and is decoupled by a 5000 um2 NMOS gate capacitor
+(w=5000u, l=1u, 500 fingers) to VSS, about 55 pF.
+
+The tails return charge to VBN at each clock edge. In the bench fifteen stand-in
+tails (k=8 units, a 2u clocked switch, a 30 fF common source and a precharged
+integrating node) put about 4 fC each onto VBN at the evaluation edge. VBN moves
+up there, not down, because the bias device leaves triode and its drain rises.
+With a 110 fF capacitor the excursion was 66 mV, so the capacitor was sized for
+about 65 fC at 1 mV. The charge grows with the tail width, so a tail of k=16
+would need about twice the capacitance for the same excursion.
+
+Because the diode's 1/gm and the 1 kohm drive 55 pF, VBN takes a few microseconds
+to settle after IBIAS starts. The system must hold reset that long.
+
+Results
+-------
+
+``signoff sim build/dev/lad.toml bias_quick --corner CORNER``, schematic.
+vbn_dip_mv is the largest excursion of VBN in either direction during the
+evaluation half period, as a magnitude.
+
+=========  ======  ==========
+Corner     vbn_v   vbn_dip_mv
+=========  ======  ==========
+tt         0.462   0.79
+ss_cold    0.529   0.66
+ss_hot     0.501   0.81
+ff_cold    0.422   0.80
+=========  ======  ==========
+
+Failures met
+------------
+
+- A first decoupling capacitor of 110 fF gave a 66 mV step at the evaluation
+  edge and 20 mV at the reset edge. Fixed by the 55 pF capacitor.

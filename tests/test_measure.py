@@ -1,0 +1,268 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure as m
+
+
+def two_tones(amplitude, spur, n=128, signal_bin=61, spur_bin=13):
+    k = np.arange(n)
+    return (amplitude * np.sin(2 * np.pi * signal_bin * k / n + 0.3)
+            + spur * np.sin(2 * np.pi * spur_bin * k / n + 1.1))
+
+
+# spectrum
+
+def test_enob_of_a_known_spur():
+    expected = (20 * math.log10(100 / 1.0) - 1.76) / 6.02
+    assert m.enob(two_tones(100, 1.0), 61) == pytest.approx(expected, abs=1e-6)
+
+
+def test_enob_doubled_error_costs_one_bit():
+    one = m.enob(two_tones(100, 1.0), 61)
+    two = m.enob(two_tones(100, 2.0), 61)
+    assert one - two == pytest.approx(20 * math.log10(2) / 6.02, abs=1e-6)
+
+
+def test_enob_ideal_four_bit_quantiser():
+    k = np.arange(128)
+    codes = np.clip(np.floor(8 + 7.99 * np.sin(2 * np.pi * 61 * k / 128 + 0.2)), 0, 15)
+    assert 3.8 < m.enob(codes, 61) < 4.1
+
+
+def test_enob_wrong_bin_reads_low():
+    assert m.enob(two_tones(100, 1.0), 59) < 0
+
+
+@pytest.mark.parametrize("codes,signal_bin", [
+    (two_tones(100, 1.0), 64),      # outside the first Nyquist zone
+    (two_tones(100, 1.0), 62),      # shares a factor with 128
+    (two_tones(100, 1.0)[:8], 3),   # too short
+    (np.zeros(128), 61),            # no signal
+])
+def test_enob_refuses(codes, signal_bin):
+    with pytest.raises(m.MeasureError):
+        m.enob(codes, signal_bin)
+
+
+# ramp
+
+def ideal_ramp(offsets_mv=None):
+    inputs = np.arange(-170.0, 170.0, 1.0)
+    levels = (np.arange(1, 16) - 8) * 20.0
+    if offsets_mv:
+        for k, offset in offsets_mv.items():
+            levels[k - 1] += offset
+    codes = np.array([int(np.sum(x >= levels)) for x in inputs])
+    return inputs, codes
+
+
+def test_ramp_transitions_ideal():
+    inputs, codes = ideal_ramp()
+    levels = m.ramp_transitions(inputs, codes)
+    assert sorted(levels) == list(range(1, 16))
+    for k, level in levels.items():
+        assert level == pytest.approx((k - 8) * 20.0 - 0.5, abs=1e-9)
+    assert m.reversals(codes) == 0
+
+
+def test_worst_transition_error_either_order():
+    inputs, codes = ideal_ramp({3: 7.0, 12: -4.0})
+    levels = m.ramp_transitions(inputs, codes)
+    assert m.worst_transition_error(levels, 20.0) == pytest.approx(6.5)
+    inputs, codes = ideal_ramp({3: -9.0, 12: 5.0})
+    levels = m.ramp_transitions(inputs, codes)
+    assert m.worst_transition_error(levels, 20.0) == pytest.approx(9.5)
+
+
+def test_worst_transition_error_sign_of_offset():
+    inputs, codes = ideal_ramp({5: -9.0})
+    levels = m.ramp_transitions(inputs, codes)
+    assert levels[5] == pytest.approx(-60.0 - 9.0 - 0.5)
+
+
+@pytest.mark.parametrize("codes,count", [
+    ([0, 1, 2, 3, 4], 0),
+    ([0, 1, 2, 1, 2, 3], 1),
+    ([0, 2, 1, 3], 2),          # one drop, and 2 seen before 1
+    ([0, 1, 3, 2, 4, 3, 5], 3),   # two drops, and 3 seen before 2
+])
+def test_reversals(codes, count):
+    assert m.reversals(codes) == count
+
+
+@pytest.mark.parametrize("inputs,codes", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0, 1]),
+    ([0.0, 2.0, 1.0], [0, 1, 2]),
+    ([0.0, 1.0, 2.0], [0, 1, 16]),
+])
+def test_ramp_refuses(inputs, codes):
+    with pytest.raises(m.MeasureError):
+        m.ramp_transitions(inputs, codes)
+
+
+def test_no_transition_refused():
+    with pytest.raises(m.MeasureError):
+        m.worst_transition_error({}, 20.0)
+
+
+# thresholds
+
+def test_threshold_known():
+    inputs = np.arange(130.0, 150.0, 0.5)
+    assert m.threshold(inputs, (inputs > 141.2).astype(int)) == pytest.approx(141.25)
+
+
+def test_threshold_shuffled_order():
+    inputs = np.arange(130.0, 150.0, 0.5)
+    order = np.random.default_rng(3).permutation(len(inputs))
+    decisions = (inputs > 141.2).astype(int)
+    assert m.threshold(inputs[order], decisions[order]) == pytest.approx(141.25)
+
+
+@pytest.mark.parametrize("low,high", [(139.0, 143.0), (143.0, 139.0)])
+def test_prior_thresholds_keep_their_prior(low, high):
+    inputs = np.repeat(np.arange(130.0, 150.0, 0.5), 2)
+    priors = np.tile([0, 1], len(inputs) // 2)
+    decisions = np.where(priors == 0, inputs > low, inputs > high).astype(int)
+    result = m.prior_thresholds(inputs, priors, decisions)
+    assert result[0] == pytest.approx(low + 0.25)
+    assert result[1] == pytest.approx(high + 0.25)
+
+
+@pytest.mark.parametrize("inputs,decisions", [
+    ([1.0, 2.0, 3.0], [1, 0, 0]),      # falling: wrong sign
+    ([1.0, 2.0, 3.0], [0, 0, 0]),      # no crossing
+    ([1.0, 2.0, 3.0, 4.0], [0, 1, 0, 1]),
+    ([1.0, 2.0], [0, 2]),
+    ([1.0], [0]),
+])
+def test_threshold_refuses(inputs, decisions):
+    with pytest.raises(m.MeasureError):
+        m.threshold(inputs, decisions)
+
+
+def test_prior_missing_refused():
+    with pytest.raises(m.MeasureError):
+        m.prior_thresholds([1.0, 2.0], [0, 0], [0, 1])
+
+
+# decision time
+
+def comparator_waves(delay, vdd=1.2, period=2e-9, cycles=3, step=1e-12):
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time, period)
+    clock = np.clip((phase - 0.1e-9) / 50e-12, 0, 1) * vdd
+    clock = np.where(phase > period / 2, np.clip(1 - (phase - period / 2 - 0.1e-9) / 50e-12, 0, 1) * vdd, clock)
+    edge = 0.1e-9 + 25e-12
+    split = np.clip((phase - edge) / delay, 0, 1) * vdd
+    split = np.where(phase > period / 2, 0, split)
+    return time, clock, vdd - 0 * split, vdd - split
+
+
+def test_decision_time_known():
+    time, clock, out_p, out_n = comparator_waves(400e-12)
+    result = m.decision_times(time, clock, out_p, out_n, 1.2)
+    assert len(result) == 3
+    assert np.allclose(result, 200e-12, atol=2e-12)
+
+
+def test_decision_time_scales():
+    time, clock, out_p, out_n = comparator_waves(800e-12)
+    assert np.allclose(m.decision_times(time, clock, out_p, out_n, 1.2), 400e-12, atol=2e-12)
+
+
+def test_decision_time_output_never_splits():
+    time, clock, out_p, _ = comparator_waves(400e-12)
+    with pytest.raises(m.MeasureError):
+        m.decision_times(time, clock, out_p, out_p, 1.2)
+
+
+# files
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    time, waves = m.read_wrdata(path, ["a", "b"])
+    assert list(time) == [0, 1e-9]
+    assert list(waves["b"]) == [2, 4]
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n1 2 1\n", "0 1\n0 2\n", "0 nan\n1 2\n", "0 x\n1 2\n"])
+def test_read_wrdata_refuses(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(path, ["a"])
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+def test_bits_to_codes():
+    vdd = 1.2
+    bits = [np.array([0, 1.2, 0]), np.array([1.2, 1.2, 0])]
+    assert list(m.bits_to_codes(bits, vdd)) == [2, 3, 0]
+    with pytest.raises(m.MeasureError):
+        m.bits_to_codes([np.array([0.6])], vdd)
+
+
+# whole-ADC records
+
+def adc_waves(codes, period=2e-9, step=20e-12, vdd=1.2, done_at=3, sat=False):
+    n = len(codes) + done_at + 2
+    time = np.arange(0, n * period, step)
+    cycle = np.floor(time / period).astype(int)
+    phase = time - cycle * period
+    clkd = np.where(phase < period / 2, vdd, 0.0)
+    clkd = np.where(phase < 40e-12, vdd * phase / 40e-12, clkd)
+    held = np.clip(cycle - done_at, 0, len(codes) - 1)
+    value = np.where(cycle >= done_at, np.asarray(codes)[held], 0)
+    waves = {"clkd": clkd,
+             "cal_done": np.where(cycle >= done_at, vdd, 0.0),
+             "cal_sat": np.full_like(time, vdd if sat else 0.0)}
+    for b in range(4):
+        waves[f"code{b}"] = ((value >> b) & 1) * vdd
+    return time, waves
+
+
+def test_code_record_reads_codes_in_order():
+    codes = [3, 0, 15, 7, 8, 1]
+    time, waves = adc_waves(codes)
+    start = m.calibrated_start(time, waves["cal_done"], waves["cal_sat"], 1.2)
+    assert start == pytest.approx(3 * 2e-9, abs=30e-12)
+    edges, got = m.code_record(time, waves, 1.2, start, len(codes))
+    assert list(got) == codes
+
+
+def test_code_record_too_short():
+    time, waves = adc_waves([1, 2, 3])
+    with pytest.raises(m.MeasureError):
+        m.code_record(time, waves, 1.2, 3 * 2e-9 - 1e-12, 10)
+
+
+def test_calibration_flags():
+    time, waves = adc_waves([1, 2], sat=True)
+    with pytest.raises(m.MeasureError, match="CAL_SAT"):
+        m.calibrated_start(time, waves["cal_done"], waves["cal_sat"], 1.2)
+    time, waves = adc_waves([1, 2])
+    with pytest.raises(m.MeasureError, match="CAL_DONE"):
+        m.calibrated_start(time, 0 * waves["cal_done"], waves["cal_sat"], 1.2)
+
+
+def test_dec_delays_from_clkd():
+    period, step, vdd = 2e-9, 10e-12, 1.2
+    time = np.arange(0, 6 * period, step)
+    phase = np.mod(time, period)
+    clkd = np.where(phase < period / 2, vdd, 0.0)
+    early = np.where(np.mod(np.floor((time - 0.3e-9) / period), 2) == 1, vdd, 0.0)
+    late = np.where(np.mod(np.floor((time - 0.8e-9) / period), 2) == 1, vdd, 0.0)
+    delays = m.dec_delays(time, clkd, [early, late], vdd, period, 6 * period)
+    assert delays.min() == pytest.approx(0.3e-9, abs=11e-12)
+    assert delays.max() == pytest.approx(0.8e-9, abs=11e-12)
+    with pytest.raises(m.MeasureError):
+        m.dec_delays(time, clkd, [0 * early], vdd, 0, 6 * period)
