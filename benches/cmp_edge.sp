@@ -63,12 +63,10 @@ echo "threshold_prior0_mv = $&t140_p0"
 echo "threshold_prior1_mv = $&t140_p1"
 
 * 2 mV above and below each threshold
-* The split is |OUTP - OUTN| reaching half the supply, from the test edge at
-* the comparator's clock pin. The kick is the input's departure from the test
-* value behind 200 ohm, over the test conversion and its reset.
-let worst_time = 0
+* The kick is the input's departure from the test value behind 200 ohm, over
+* the test conversion and its reset. The decision time is taken from the
+* waveforms by the decision bench's post script.
 let worst_kick = 0
-let differ = 1
 foreach sign 1 -1
   let test = threshold + $sign*0.002
   let xp = test[0]/2
@@ -89,25 +87,7 @@ foreach sign 1 -1
   alter vtnd = $&xn
   save clk deca decb inpa inna inpb innb xa.xcore.outp xa.xcore.outn xb.xcore.outp xb.xcore.outn
   tran 2p 4.35n
-  let last = length(time) - 1
-  let want = ($sign + 1)/2*vsup
-  if abs(deca[last] - want) gt half
-    let differ = 0
-  end
-  if abs(decb[last] - want) gt half
-    let differ = 0
-  end
-  let split_a = abs(v(xa.xcore.outp) - v(xa.xcore.outn))
-  let split_b = abs(v(xb.xcore.outp) - v(xb.xcore.outn))
-  meas tran edge_at when v(clk)=half rise=2
-  meas tran split_a_at when split_a=half rise=1 td=2.3n
-  meas tran split_b_at when split_b=half rise=1 td=2.3n
-  if split_a_at - edge_at gt worst_time
-    let worst_time = split_a_at - edge_at
-  end
-  if split_b_at - edge_at gt worst_time
-    let worst_time = split_b_at - edge_at
-  end
+  wrdata edge_{$sign}.txt v(clk) v(xa.xcore.outp) v(xa.xcore.outn) v(xb.xcore.outp) v(xb.xcore.outn) v(deca) v(decb)
   let kick_a = abs(v(inpa) - v(inna) - test[0])
   let kick_b = abs(v(inpb) - v(innb) - test[1])
   meas tran kick_a_max max kick_a from=2.3n to=4.35n
@@ -121,14 +101,7 @@ foreach sign 1 -1
   destroy all
 end
 
-* a decision time counts only where the two decisions differ
 let kickback = 1000*worst_kick
 echo "kickback_mv = $&kickback"
-if differ eq 1
-  let decision = 1e9*worst_time
-  echo "decision_ns = $&decision"
-else
-  echo "decision: the decisions at plus and minus 2 mV do not differ, no decision time"
-end
 .endc
 .end

@@ -22,23 +22,24 @@ RCLK clksrc clk 50
 XCWCLK clk 0 cparasitic c=20f
 
 * one copy: input and calibration resistors, the comparator, a logic input on DEC
-.subckt slot140 SP SN CALEN T0 T1 T2 T3 T4 CLK VBN DEC SUPPLY
+* The logic input has its own supply, so the energy is the comparator's alone.
+.subckt slot140 SP SN CALEN T0 T1 T2 T3 T4 CLK VBN DEC SUPPLY LOGIC
 RP SP INP 200
 RN SN INN 200
 RCP SP CALP 200
 RCN SN CALN 200
 XC INP INN CALP CALN CALEN CLK VBN T0 T1 T2 T3 T4 DEC SUPPLY 0 cmp_t140
-XPIN PIN DEC SUPPLY 0 sg13g2_buf_1
+XPIN PIN DEC LOGIC 0 sg13g2_buf_1
 XCW DEC 0 cparasitic c=8f
 .ends slot140
 
-.subckt slot000 SP SN CALEN T0 T1 T2 T3 T4 CLK VBN DEC SUPPLY
+.subckt slot000 SP SN CALEN T0 T1 T2 T3 T4 CLK VBN DEC SUPPLY LOGIC
 RP SP INP 200
 RN SN INN 200
 RCP SP CALP 200
 RCN SN CALN 200
 XC INP INN CALP CALN CALEN CLK VBN T0 T1 T2 T3 T4 DEC SUPPLY 0 cmp_t000
-XPIN PIN DEC SUPPLY 0 sg13g2_buf_1
+XPIN PIN DEC LOGIC 0 sg13g2_buf_1
 XCW DEC 0 cparasitic c=8f
 .ends slot000
 
@@ -63,12 +64,12 @@ VTP4 sp4 f0p 0
 VTN4 sn4 f0n 0
 VTP5 sp5 f0p 0
 VTN5 sn5 f0n 0
-X0 sp0 sn0 0 0 0 0 0 0 clk vbn dec0 supply slot140
-X1 sp1 sn1 0 one one one one 0 clk vbn dec1 supply slot140
-X2 sp2 sn2 0 0 0 0 0 one clk vbn dec2 energy slot140
-X3 sp3 sn3 0 0 0 0 0 one clk vbn dec3 supply slot140
-X4 sp4 sn4 0 one one one one one clk vbn dec4 supply slot140
-X5 sp5 sn5 one 0 0 0 0 one clk vbn dec5 supply slot140
+X0 sp0 sn0 0 0 0 0 0 0 clk vbn dec0 supply supply slot140
+X1 sp1 sn1 0 one one one one 0 clk vbn dec1 supply supply slot140
+X2 sp2 sn2 0 0 0 0 0 one clk vbn dec2 energy supply slot140
+X3 sp3 sn3 0 0 0 0 0 one clk vbn dec3 supply supply slot140
+X4 sp4 sn4 0 one one one one one clk vbn dec4 supply supply slot140
+X5 sp5 sn5 one 0 0 0 0 one clk vbn dec5 supply supply slot140
 
 * cmp_t000 copies, in the same order
 VTP6 sp6 f0p 0
@@ -83,12 +84,12 @@ VTP10 sp10 f0p 0
 VTN10 sn10 f0n 0
 VTP11 sp11 f0p 0
 VTN11 sn11 f0n 0
-X6 sp6 sn6 0 0 0 0 0 0 clk vbn dec6 supply slot000
-X7 sp7 sn7 0 one one one one 0 clk vbn dec7 supply slot000
-X8 sp8 sn8 0 0 0 0 0 one clk vbn dec8 supply slot000
-X9 sp9 sn9 0 0 0 0 0 one clk vbn dec9 supply slot000
-X10 sp10 sn10 0 one one one one one clk vbn dec10 supply slot000
-X11 sp11 sn11 one 0 0 0 0 one clk vbn dec11 supply slot000
+X6 sp6 sn6 0 0 0 0 0 0 clk vbn dec6 supply supply slot000
+X7 sp7 sn7 0 one one one one 0 clk vbn dec7 supply supply slot000
+X8 sp8 sn8 0 0 0 0 0 one clk vbn dec8 supply supply slot000
+X9 sp9 sn9 0 0 0 0 0 one clk vbn dec9 supply supply slot000
+X10 sp10 sn10 0 one one one one one clk vbn dec10 supply supply slot000
+X11 sp11 sn11 one 0 0 0 0 one clk vbn dec11 supply supply slot000
 
 .control
 set num_threads=1
@@ -246,10 +247,13 @@ foreach sign 1 -1
   tran 2p 4.35n
   let last = length(time) - 1
   let want = ($sign + 1)/2*vsup
-  foreach name dec2 dec3 dec8 dec9
-    if abs($name[last] - want) gt half
-      let agree = 0
-    end
+  let got = vector(4)
+  let got[0] = dec2[last]
+  let got[1] = dec3[last]
+  let got[2] = dec8[last]
+  let got[3] = dec9[last]
+  if max(abs(got - want)) gt half
+    let agree = 0
   end
   meas tran tclk when v(clk)=half rise=2
   let split2 = abs(v(x2.xc.xcore.outp) - v(x2.xc.xcore.outn))

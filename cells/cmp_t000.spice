@@ -6,6 +6,8 @@ XCORE INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC
 + GP GN DP DN TAIL VDD VSS comparator_core tail=32
 
 * input pair
-XMP DP GP TAIL VSS sg13_lv_nmos w=1.8u l=0.2u ng=2 as=0
-XMN DN GN TAIL VSS sg13_lv_nmos w=1.8u l=0.2u ng=2 as=0
+* 2.6 um a side gives DP and DN the fixed load of the unequal cells, so the
+* trim step matches cmp_t140's.
+XMP DP GP TAIL VSS sg13_lv_nmos w=2.6u l=0.2u ng=3 as=0
+XMN DN GN TAIL VSS sg13_lv_nmos w=2.6u l=0.2u ng=3 as=0
 .ends cmp_t000

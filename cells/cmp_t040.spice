@@ -6,9 +6,6 @@ XCORE INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC
 + GP GN DP DN TAIL VDD VSS comparator_core tail=32
 
 * input pair
-XMP DP GP TAIL VSS sg13_lv_nmos w=1.6u l=0.2u ng=2 as=0
-XMN DN GN TAIL VSS sg13_lv_nmos w=2.24u l=0.2u ng=2 as=0
-
-* channel-charge dummy
-XMD TAIL GP TAIL VSS sg13_lv_nmos w=0.22u l=0.2u ng=1 as=0
+XMP DP GP TAIL VSS sg13_lv_nmos w=2.09u l=0.2u ng=2 as=0
+XMN DN GN TAIL VSS sg13_lv_nmos w=2.91u l=0.2u ng=3 as=0
 .ends cmp_t040

@@ -6,9 +6,10 @@ XCORE INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC
 + GP GN DP DN TAIL VDD VSS comparator_core tail=32
 
 * input pair
-XMP DP GP TAIL VSS sg13_lv_nmos w=1.5u l=0.2u ng=2 as=0
-XMN DN GN TAIL VSS sg13_lv_nmos w=2.48u l=0.2u ng=2 as=0
+XMP DP GP TAIL VSS sg13_lv_nmos w=1.94u l=0.2u ng=2 as=0
+XMN DN GN TAIL VSS sg13_lv_nmos w=3.06u l=0.2u ng=3 as=0
 
-* channel-charge dummy
-XMD TAIL GP TAIL VSS sg13_lv_nmos w=0.34u l=0.2u ng=1 as=0
+* charge balance on GP
+XMGP DP GP DP VSS sg13_lv_nmos w=0.17u l=0.2u ng=1 as=0
+XMGN DN GP DN VSS sg13_lv_nmos w=0.17u l=0.2u ng=1 as=0
 .ends cmp_t060

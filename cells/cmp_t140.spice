@@ -6,16 +6,18 @@ XCORE INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC
 + GP GN DP DN TAIL VDD VSS comparator_core tail=32
 
 * input pair
-XMP DP GP TAIL VSS sg13_lv_nmos w=1.15u l=0.2u ng=1 as=0
-XMN DN GN TAIL VSS sg13_lv_nmos w=3.85u l=0.2u ng=4 as=0
+* Widths add up to 5 um in every cell, so DP and DN carry the same fixed
+* load and the trim step is the same across the family.
+XMP DP GP TAIL VSS sg13_lv_nmos w=1.28u l=0.2u ng=1 as=0
+XMN DN GN TAIL VSS sg13_lv_nmos w=3.72u l=0.2u ng=4 as=0
 
 * charge balance on GP
 * The wide side couples more channel and drain charge into GN whenever TAIL,
 * DP and DN swing together. XMD takes channel charge from GP at the evaluation
 * edge, and XMGP with XMGN add the missing gate-drain overlap, split evenly so
-* DP and DN stay equally loaded. Sizes are set from the kick at ss_cold and
-* ff_cold, both edges.
-XMD TAIL GP TAIL VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0
-XMGP DP GP DP VSS sg13_lv_nmos w=0.4u l=0.2u ng=1 as=0
-XMGN DN GP DN VSS sg13_lv_nmos w=0.4u l=0.2u ng=1 as=0
+* DP and DN stay equally loaded. Both scale with the width difference and
+* are left out where they would fall below the minimum width.
+XMD TAIL GP TAIL VSS sg13_lv_nmos w=0.27u l=0.2u ng=1 as=0
+XMGP DP GP DP VSS sg13_lv_nmos w=0.36u l=0.2u ng=1 as=0
+XMGN DN GP DN VSS sg13_lv_nmos w=0.36u l=0.2u ng=1 as=0
 .ends cmp_t140

@@ -1,5 +1,5 @@
 * Shared part of the cmp_tNNN comparators
-* The input pair and its channel-charge dummy live in each cmp_tNNN, on GP GN DP DN TAIL.
+* The input pair and its charge-balance devices live in each cmp_tNNN, on GP GN DP DN TAIL.
 
 .subckt comparator_core INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC
 + GP GN DP DN TAIL VDD VSS tail=32
@@ -24,7 +24,7 @@ XMCNP CALN CALENB GN VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=0
 
 * biased tail
 XMTB TAILB VBN VSS VSS sg13_lv_nmos w={tail*1u} l=0.5u ng={tail} as=0 $ units of the 10 uA tail_bias device, 32 for 0.7 ns at ss_cold
-XMTS TAIL CLK TAILB VSS sg13_lv_nmos w=8u l=0.13u ng=8 as=0 $ about 25 mV drop at 320 uA, to leave the bias device its headroom at ss_cold
+XMTS TAIL CLK TAILB VSS sg13_lv_nmos w=8u l=0.13u ng=8 as=0 $ wide, so the bias device stays out of triode at ss_cold
 
 * cascode isolation
 * Gates sit on VDD. The latch nodes regenerate behind these devices, so their

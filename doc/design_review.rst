@@ -70,8 +70,8 @@ The architecture was reviewed before any design work, and a second reading of th
    * - S1
      - If the reference buffer is still settling during the search, the outer taps are low, the search moves the thresholds inside the trim range, CAL_SAT stays low and the error stays until the next reset.
      - risks every linearity figure in the field
-     - The datasheet's start-up sequence requires REFP and REFN settled within the ladder's error budget, and CLK running, before rst_n is released.
-     - datasheet start-up sequence
+     - The case holds: the residual bench at ss_cold, nominal devices, with REFP and REFN at 85% of their span throughout the search, left comparator 14 at trim code 17 and a threshold of about 120 mV instead of 140 mV, far from codes 0 and 31. The datasheet's start-up sequence now requires REFP and REFN settled within the ladder's error budget, and CLK running, before RST_N is released.
+     - datasheet start-up sequence (the run above was made by hand, outside CI)
    * - S2
      - No bench checked that DEC changes inside the window that the logic's input delays assume (0.1 to 1.0 ns after CLKD), so a hold miss at the fast corner would mix two samples in one code.
      - risks every code at the fast corner

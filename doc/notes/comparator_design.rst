@@ -2,82 +2,151 @@ Comparator family: design notes
 ===============================
 
 The eight comparators (cmp_t000 to cmp_t140) share one core, comparator_core,
-and differ only in their input pair and its channel-charge dummy. The core
-holds the input mux, a StrongARM with cascode isolation and a biased tail, the
-5-bit trim with the CALEN half unit, output buffers and the NAND SR latch.
+and differ only in their input pair and the devices that balance its charge.
+The core holds the input mux, a StrongARM with cascode isolation and a biased
+tail, the 5-bit trim with the CALEN half unit, output buffers and the NAND SR
+latch.
 
 Topology
 --------
 
 The input pair drains (DP, DN) connect to the latch nodes (XP, XN) through
-NMOS cascodes whose gates sit on VDD. The tail is a bias device of
-``tail`` units (1 um / 0.5 um each, mirrored from tail_bias at 10 uA a unit)
-under a clocked switch. Every cell uses 16 units, about 160 uA while the nodes
-discharge. CLK low resets OUTP, OUTN, XP, XN, DP and DN to VDD.
+NMOS cascodes whose gates sit on VDD. The tail is a bias device of ``tail``
+units (1 um / 0.5 um each, mirrored from tail_bias at 10 uA a unit) under a
+clocked switch. Every cell uses 32 units, about 320 uA while the nodes
+discharge, and an 8 um switch so that the bias device keeps its headroom at
+ss_cold. CLK low resets OUTP, OUTN, XP, XN, DP and DN to VDD.
+
+Most of the decision time is spent discharging DP and DN. The trim bank sits
+on these nodes, and they fall all the way to ground while the latch
+regenerates, so the time goes roughly as the DP capacitance over the tail
+current. That is why the tail is large and the trim bank is kept small.
+
+Trim
+----
 
 The trim varactors are kit NMOS devices with their gates on DP and DN. A unit
-(0.36 um / 0.2 um) is inverted while its source and drain are low and depleted
+(0.3 um / 0.23 um) is inverted while its source and drain are low and depleted
 while they are high. Bit b carries 2^b units on each side, driven by the bit
 and its inverse from local inverters, so the node loads are the same at every
-code. The CALEN half unit (0.18 um / 0.2 um) is switched the same way and
+code. The CALEN half unit (0.15 um / 0.23 um) is switched the same way and
 lowers the threshold by half a step.
 
-Each side of the StrongARM output feeds two inverters before the NAND SR
-latch. DEC is 1 when P exceeds N by more than the cell's own threshold.
+The unit is long for its area on purpose. Its overlap capacitance does not
+switch, so a short unit gives little step for the capacitance it adds. The
+table shows the cmp_t140 step at ss_cold for three unit shapes with a 32-unit
+tail, from a scratch version of the quick testbench. The first two rows still
+had larger balance devices on GP (see Input pairs), which add about 1 fF to
+DP and DN.
+
+==================  ==================  ==================
+Unit (w / l)        Average step        Decision time
+==================  ==================  ==================
+0.60 um / 0.13 um   2.04 mV             0.75 ns
+0.40 um / 0.20 um   3.16 mV             0.72 ns
+0.30 um / 0.23 um   3.37 mV             0.68 ns
+==================  ==================  ==================
+
+Each bit's inverters are sized in proportion to its units (0.2 um of NMOS and
+0.4 um of PMOS a unit). While DP and DN fall, the inverted units return their
+channel charge through these drivers, and a driver that is weak for its bank
+lets its source and drain bounce, which takes weight from that bit.
+
+The step is smallest at ss_cold and largest at ff_cold, a ratio of about 1.7.
+At ss_cold the pair drains end the integration close to the varactor
+threshold, so the inverted units lose part of their inversion, and the pair
+runs closer to weak inversion at the cold corners. The unit is placed so that
+both ends stay inside 3 to 6 mV, which leaves the ss_cold step a little under
+3.3 mV at the top codes and the ff_cold step near 5.8 mV at the bottom codes.
 
 Input pairs
 -----------
 
-The narrow device is on the P side. Widths come from the square law at the
-tail current and were then checked at tt with the quick testbench. The dummy
-is a device with its gate on GP and its source and drain on TAIL.
+The narrow device is on the P side. The widths of every cell add up to 5 um,
+so DP and DN carry the same fixed load in every cell and the trim sensitivity
+is the same across the family. The ratios come from the square law at the
+tail current, scaled to the measured cmp_t140 threshold, and were then
+corrected once from a run of all eight cells at tt. The finger count of the
+narrow device moves the threshold by several mV at equal width, so a finger
+count is never changed without rerunning the centres.
 
-========  ===========  ===========  ==========
-Cell      P width      N width      Dummy
-========  ===========  ===========  ==========
-cmp_t000  1.8 um       1.8 um       none
-cmp_t020  1.7 um       2.0 um       0.18 um
-cmp_t040  1.6 um       2.24 um      0.22 um
-cmp_t060  1.5 um       2.48 um      0.34 um
-cmp_t080  1.4 um       2.76 um      0.44 um
-cmp_t100  1.32 um      3.08 um      0.55 um
-cmp_t120  1.23 um      3.45 um      0.64 um
-cmp_t140  1.15 um      3.85 um      0.75 um
-========  ===========  ===========  ==========
+The wide side couples more charge into GN than the narrow side does into GP
+whenever TAIL, DP and DN swing together. Two kinds of devices on GP balance
+that. XMD (source and drain on TAIL) takes channel charge from GP at the
+evaluation edge. XMGP and XMGN (source and drain on DP and on DN) add the
+missing gate-drain overlap, half on each drain so that DP and DN stay equally
+loaded. Both scale with the width difference and are left out where they
+would fall below the 0.15 um minimum width.
 
-All pair devices are 0.2 um long. Only cmp_t000 and cmp_t140 have been run
-at every corner so far.
+========  ========  ========  ======  ===========
+Cell      P width   N width   XMD     XMGP, XMGN
+========  ========  ========  ======  ===========
+cmp_t000  2.6 um    2.6 um    none    none
+cmp_t020  2.27 um   2.73 um   none    none
+cmp_t040  2.09 um   2.91 um   none    none
+cmp_t060  1.94 um   3.06 um   none    0.17 um
+cmp_t080  1.78 um   3.22 um   0.16 um 0.21 um
+cmp_t100  1.63 um   3.37 um   0.19 um 0.26 um
+cmp_t120  1.40 um   3.60 um   0.24 um 0.33 um
+cmp_t140  1.28 um   3.72 um   0.27 um 0.36 um
+========  ========  ========  ======  ===========
 
-Quick testbench results
------------------------
+All pair devices are 0.2 um long.
 
-These are schematic figures from benches/cmp_quick.sp, one run a corner with
-no mismatch and one tail on a lightly loaded VBN. Thresholds are the mean of
-the two priors. The average step is the code 0 to code 31 span over 31.
+Results
+-------
 
-=============================  ======  =======  ======  =======
-cmp_t140                       tt      ss_cold  ss_hot  ff_cold
-=============================  ======  =======  ======  =======
-Threshold, codes 15/16 (mV)    140.1   115.9    144.6   138.8
-Step, code 15 to 16 (mV)       3.78    3.21     3.69    3.60
-Average step (mV)              4.19    2.96     3.81    4.60
-Range down (mV)                68.0    48.7     62.2    74.1
-Range up (mV)                  61.9    43.1     56.0    68.5
-CALEN shift / step             0.58    0.48     0.52    0.67
-Prior spread at code 16 (mV)   0.44    1.67     1.32    0.18
-Decision time, 2 mV (ns)       0.65    0.87     0.82    0.55
-Kickback (mV)                  3.19    2.86     3.01    5.17
-Energy a conversion (fJ)       130     112      114     162
-=============================  ======  =======  ======  =======
+All figures are from the schematic with estimated wire loads, no mismatch.
+Decision time and kickback come from the project's decision testbench
+(benches/cmp_edge.sp, cmp_t140 after each prior, fifteen tails on the real
+tail_bias), run as ``signoff sim signoff/albrix.toml decision --corner CORNER``.
+It prints kickback_mv from the same runs.
 
-cmp_t000 at the same corners has an average step of 4.45, 3.23, 4.10 and
-4.81 mV, which is 4% to 9% above cmp_t140's. The other six sizes were run at
-tt only, for codes 15 and 16. Their centres lie 1.4 to 8.8 mV above the nominal
-threshold, with steps of 3.8 to 4.0 mV at the centre.
+=================================  ======  =======  ======  =======
+cmp_t140, decision testbench       tt      ss_cold  ss_hot  ff_cold
+=================================  ======  =======  ======  =======
+Threshold at code 16, prior 0      142.38  114.65   145.51  143.32
+Threshold at code 16, prior 1      141.76  113.56   144.49  143.01
+Decision time, 2 mV (ns)           0.496   0.666    0.633   0.408
+Kickback, worse prior (mV)         2.02    1.92     1.97    2.28
+=================================  ======  =======  ======  =======
 
-The slow corners miss the decision-time limit (0.8 ns), ss_cold misses the
-step and range-up limits, and ff_cold misses the kickback limit (4 mV). These
-are open.
+The trim figures come from the project's trim testbench (benches/trim.sp, all
+32 codes and CALEN for cmp_t140 and cmp_t000 after both priors), run as
+``signoff sim signoff/albrix.toml trim --corner CORNER``. It was run at
+ss_cold and ff_cold only, the two ends of the step range.
+
+=================================  =======  =======
+Trim testbench                     ss_cold  ff_cold
+=================================  =======  =======
+Smallest step (mV)                 3.16     5.16
+Largest step (mV)                  3.66     5.84
+Range from code 16 down (mV)       54.6     84.1
+Range from code 16 up (mV)         48.4     79.0
+CALEN shift over local step        0.52     0.52
+                                   to 0.54  to 0.53
+VBN dip (mV)                       1.24     1.60
+=================================  =======  =======
+
+The quick testbench (benches/cmp_quick.sp) runs six copies of each extreme
+cell side by side, after one forcing conversion, with ten halvings of a
+128 mV window. Run it as ``signoff sim build/dev/cmp.toml cmp_quick --corner
+CORNER``. Steps and ranges use prior 0, and the prior spread is printed apart.
+
+=================================  ======
+Quick testbench                    tt
+=================================  ======
+cmp_t140 step 15 to 16 (mV)        4.88
+cmp_t140 average step (mV)         4.97
+cmp_t140 range down / up (mV)      80.9 / 73.3
+cmp_t140 CALEN share               0.51
+cmp_t140 prior spread (mV)         0.5
+cmp_t000 average step (mV)         4.85
+cmp_t000 over cmp_t140 step        0.976
+cmp_t140 energy a conversion (fJ)  140
+=================================  ======
+
+QUICKMORE
 
 Design failures met
 -------------------
@@ -99,24 +168,52 @@ Step too small with the trim on XP and XN
     so the trim moved to DP and DN.
 
 Tail of 8 units was too slow
-    With 80 uA the decision took 0.8 ns at 2 mV overdrive. At 16 units it is
-    near 0.6 ns, and the energy a conversion barely changes because the
+    With 80 uA the decision took 0.8 ns at 2 mV overdrive. At 16 units it was
+    near 0.6 ns at tt, and the energy a conversion barely changes because the
     switched charge, not the tail current, sets it.
 
-Oversized dummy
-    A dummy as wide as the width difference (3 um at cmp_t140) doubled the
-    kick at the evaluation edge. At threshold the wide side draws roughly
-    sqrt(W_N/W_P) times the narrow side's channel charge, not W_N/W_P times,
-    and the kick at the reset edge pulls the other way, so the dummy is set
-    by simulation between the two (0.75 um gives about 3.5 mV peak).
+Decision time of 0.87 ns at ss_cold with a 16-unit tail
+    The waveforms showed DP and DN still falling while the latch regenerated,
+    so the whole stack discharged together through the tail. At ss_cold the
+    3 um tail switch also pushed the bias device into triode. The tail went
+    to 32 units with an 8 um switch, and the trim unit became longer and
+    smaller (see Trim), which brought ss_cold to about 0.68 ns.
+
+MSB short by up to 4% at ff_cold
+    With equal trim drivers for bits 3 and 4, the code 15 to 16 step at
+    ff_cold fell to 1.7 mV against a 4.9 mV average (24-unit tail). The
+    sixteen-unit banks returned their channel charge through drivers only
+    twice the size of the one-unit bank. Drivers proportional to the units
+    brought the step to the average.
+
+Kickback of 5.2 mV at ff_cold at the reset edge
+    DP and DN rise together at reset, and the unequal gate-drain overlap of
+    the pair turns that common-mode swing into a differential kick. XMGP and
+    XMGN now add the missing overlap to GP, and the dummy on TAIL went from
+    0.75 um to about 0.3 um because it was pulling the same way.
+
+Overlap balance on DP alone moved the threshold by 17 mV
+    A first balance device had its source and drain on DP only. It loaded DP
+    like a trim imbalance of several units. Splitting it over DP and DN
+    fixed that.
+
+cmp_t000 step 16% above cmp_t140 after the core changes
+    With less fixed capacitance on DP and DN, the equal-width cell's step
+    rose further above cmp_t140's. Giving every cell a pair that adds up to
+    5 um fixed that, and brought the intermediate centres within a few mV of
+    nominal after one correction.
+
+A larger tail raised every built-in threshold
+    Doubling the tail current raised the pair overdrive, and cmp_t140's
+    centre at tt went from 140 to about 162 mV. The pair ratios were
+    recomputed for the new current, see Input pairs.
 
 Priors split by 20 mV at the slow corners
     The first version of the quick testbench read DEC just before the test
     conversion reset. At ss_cold and ss_hot a decision near threshold was not
     through the buffers and the SR latch by then, so the reading still showed
     the prior, and the two priors came out 20 mV apart. DEC is now read just
-    before the next rising clock edge, where the logic samples it, and the
-    spread is below 2 mV at every corner run so far.
+    before the next rising clock edge, where the logic samples it.
 
 Testbench pitfalls
     Vectors created in an ngspice control loop after a transient live in
