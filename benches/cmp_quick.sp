@@ -252,7 +252,7 @@ foreach sign 1 -1
   let got[1] = dec3[last]
   let got[2] = dec8[last]
   let got[3] = dec9[last]
-  if max(abs(got - want)) gt half
+  if vecmax(abs(got - want)) gt half
     let agree = 0
   end
   meas tran tclk when v(clk)=half rise=2

@@ -10,11 +10,13 @@ XW1 IBIAS VSS cparasitic c=5f
 XR1 IBIAS VBN VSS rppd w=1u l=3.7u
 
 * decoupling
-* Fifteen k=8 tails return about 4 fC each to VBN at the evaluation edge, so a
-* 1 mV dip needs about 55 pF. An NMOS gate is used because VBN sits near 0.45 V,
-* already in inversion at every corner, and is referenced to VSS like the tails.
+* Tails of 8 units returned about 4 fC each to VBN at the evaluation edge. The
+* comparators' tails have 32 units, taken here as twice that, so a 1 mV dip
+* for fifteen of them needs about 110 pF. An NMOS gate is used because VBN
+* sits near 0.45 V, already in inversion at every corner, and is referenced to
+* VSS like the tails.
 * Fingers are kept at l=1u so the channel charges in a small part of the edge.
-XC1 VSS VBN VSS VSS sg13_lv_nmos w=5000u l=1u ng=500 as=0
+XC1 VSS VBN VSS VSS sg13_lv_nmos w=10000u l=1u ng=1000 as=0
 
 * VBN route along the comparator row
 XW2 VBN VSS cparasitic c=30f

@@ -33,6 +33,17 @@ ss_hot     0.501   0.81
 ff_cold    0.422   0.80
 =========  ======  ==========
 
+Tails of 32 units
+-----------------
+
+The comparators' tails grew from 16 to 32 units in their second cut, which
+roughly doubles the charge that each returns to VBN. The capacitor was doubled
+to 10000 um2 (about 110 pF), and the bench's stand-in tails now use the same
+tail_load subcircuit as the comparator benches, with 32 units and an 8 um
+clocked switch. ``signoff sim signoff/albrix.toml bias --corner tt`` then gave
+a VBN excursion of 1.16 mV, against the 1 mV budget of the design review. The
+table above is from the first cut with 8-unit stand-ins and 55 pF.
+
 Failures met
 ------------
 

@@ -52,7 +52,7 @@ Each bit's inverters are sized in proportion to its units (0.2 um of NMOS and
 channel charge through these drivers, and a driver that is weak for its bank
 lets its source and drain bounce, which takes weight from that bit.
 
-The step is smallest at ss_cold and largest at ff_cold, a ratio of about 1.7.
+The step is smallest at ss_cold and largest at ff_cold, a ratio of about 1.6.
 At ss_cold the pair drains end the integration close to the varactor
 threshold, so the inverted units lose part of their inversion, and the pair
 runs closer to weak inversion at the cold corners. The unit is placed so that
@@ -78,18 +78,18 @@ missing gate-drain overlap, half on each drain so that DP and DN stay equally
 loaded. Both scale with the width difference and are left out where they
 would fall below the 0.15 um minimum width.
 
-========  ========  ========  ======  ===========
-Cell      P width   N width   XMD     XMGP, XMGN
-========  ========  ========  ======  ===========
-cmp_t000  2.6 um    2.6 um    none    none
-cmp_t020  2.27 um   2.73 um   none    none
-cmp_t040  2.09 um   2.91 um   none    none
-cmp_t060  1.94 um   3.06 um   none    0.17 um
-cmp_t080  1.78 um   3.22 um   0.16 um 0.21 um
-cmp_t100  1.63 um   3.37 um   0.19 um 0.26 um
-cmp_t120  1.40 um   3.60 um   0.24 um 0.33 um
-cmp_t140  1.28 um   3.72 um   0.27 um 0.36 um
-========  ========  ========  ======  ===========
+========  ========  ========  ========  ===========
+Cell      P width   N width   XMD       XMGP, XMGN
+========  ========  ========  ========  ===========
+cmp_t000  2.6 um    2.6 um    none      none
+cmp_t020  2.27 um   2.73 um   none      none
+cmp_t040  2.09 um   2.91 um   none      none
+cmp_t060  1.94 um   3.06 um   none      0.17 um
+cmp_t080  1.78 um   3.22 um   0.16 um   0.21 um
+cmp_t100  1.63 um   3.37 um   0.19 um   0.26 um
+cmp_t120  1.40 um   3.60 um   0.24 um   0.33 um
+cmp_t140  1.28 um   3.72 um   0.27 um   0.36 um
+========  ========  ========  ========  ===========
 
 All pair devices are 0.2 um long.
 
@@ -133,20 +133,40 @@ cell side by side, after one forcing conversion, with ten halvings of a
 128 mV window. Run it as ``signoff sim build/dev/cmp.toml cmp_quick --corner
 CORNER``. Steps and ranges use prior 0, and the prior spread is printed apart.
 
-=================================  ======
-Quick testbench                    tt
-=================================  ======
-cmp_t140 step 15 to 16 (mV)        4.88
-cmp_t140 average step (mV)         4.97
-cmp_t140 range down / up (mV)      80.9 / 73.3
-cmp_t140 CALEN share               0.51
-cmp_t140 prior spread (mV)         0.5
-cmp_t000 average step (mV)         4.85
-cmp_t000 over cmp_t140 step        0.976
-cmp_t140 energy a conversion (fJ)  140
-=================================  ======
+=================================  ===========  ===========
+Quick testbench                    tt           ss_cold
+=================================  ===========  ===========
+cmp_t140 step 15 to 16 (mV)        4.88         3.25
+cmp_t140 average step (mV)         4.97         3.38
+cmp_t140 range down / up (mV)      80.9 / 73.3  55.4 / 49.4
+cmp_t140 CALEN share               0.51         0.54
+cmp_t140 prior spread (mV)         0.5          1.0
+cmp_t000 average step (mV)         4.85         3.42
+cmp_t000 over cmp_t140 step        0.976        1.012
+cmp_t140 decision time (ns)        0.497        0.663
+cmp_t140 kickback (mV)             2.02         1.89
+cmp_t140 energy a conversion (fJ)  140          122
+=================================  ===========  ===========
 
-QUICKMORE
+The centres of the whole family at tt were taken with a scratch deck that is
+not part of the project: all eight cells side by side on one tail_bias, code
+15 after a forced 0 and code 16 after a forced 1, twelve halvings each. The
+centre is the mean of the two.
+
+========  ============  ==========
+Cell      Centre (mV)   Error (mV)
+========  ============  ==========
+cmp_t000  1.25          +1.25
+cmp_t020  20.23         +0.23
+cmp_t040  40.22         +0.22
+cmp_t060  59.38         -0.62
+cmp_t080  79.74         -0.26
+cmp_t100  99.36         -0.64
+cmp_t120  120.70        +0.70
+cmp_t140  139.72        -0.28
+========  ============  ==========
+
+The trim sensitivity of the six intermediate cells has not been measured yet.
 
 Design failures met
 -------------------
