@@ -5,10 +5,7 @@ A time is printed only when the two decisions of each prior differ, as they
 must when the threshold was found right.
 """
 import os
-import sys
 from pathlib import Path
-
-import numpy as np
 
 import measure
 
@@ -34,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as err:
-        print(f"decision: no figure: {err}")
-        sys.exit(1)
+    measure.run_post("decision", main)

@@ -1,5 +1,6 @@
 """Measurements shared by the bench post scripts."""
 import math
+import sys
 import warnings
 
 import numpy as np
@@ -7,6 +8,15 @@ import numpy as np
 
 class MeasureError(Exception):
     pass
+
+
+def run_post(bench, main):
+    """Run a post script's main; a measurement that fails prints no figure and exits 1."""
+    try:
+        main()
+    except MeasureError as err:
+        print(f"{bench}: no figure: {err}")
+        sys.exit(1)
 
 
 # waveform files

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Codes, reversals and transition error of the ramp, and the DEC window against CLKD."""
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -55,8 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as err:
-        print(f"ramp: no figure: {err}")
-        sys.exit(1)
+    measure.run_post("ramp", main)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Residual threshold of comparator 14 after the search, the worse prior."""
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -46,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as err:
-        print(f"residual: no figure: {err}")
-        sys.exit(1)
+    measure.run_post("residual", main)

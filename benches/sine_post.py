@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """ENOB and supply power of the sine record, from the first code after CAL_DONE."""
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -29,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as err:
-        print(f"sine: no figure: {err}")
-        sys.exit(1)
+    measure.run_post("sine", main)

@@ -266,3 +266,28 @@ def test_dec_delays_from_clkd():
     assert delays.max() == pytest.approx(0.8e-9, abs=11e-12)
     with pytest.raises(m.MeasureError):
         m.dec_delays(time, clkd, [0 * early], vdd, 0, 6 * period)
+
+
+# post scripts
+
+BENCHES = __import__("pathlib").Path(__file__).resolve().parents[1] / "benches"
+
+
+@pytest.mark.parametrize("script", ["sine_post.py", "ramp_post.py", "residual_post.py", "decision_post.py"])
+def test_post_without_its_record_prints_no_figure(tmp_path, script):
+    import subprocess
+    import sys
+    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(BENCHES / script)], env=env, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "no figure" in done.stdout
+    assert " = " not in done.stdout
+
+
+def test_sine_post_on_a_garbled_record(tmp_path):
+    import subprocess
+    import sys
+    (tmp_path / "sine.txt").write_text("0 1 0 1\n1e-9 2 1e-9 x\n")
+    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(BENCHES / "sine_post.py")], env=env, capture_output=True, text=True)
+    assert done.returncode == 1 and "no figure" in done.stdout
