@@ -182,13 +182,18 @@ def decision_times(time, clock, out_p, out_n, vdd):
 
 # whole-ADC records
 
-def calibrated_start(time, cal_done, cal_sat, vdd):
-    """Time at which CAL_DONE rose, provided CAL_SAT never did.
+def saturated(cal_sat, vdd):
+    """True where CAL_SAT rose at any time of the record.
 
-    Both are judged at three quarters of the supply, above the half-supply
-    level that the logic's outputs show while they are still unknown.
+    Logic outputs are judged at three quarters of the supply, above the
+    half-supply level that they show while they are still unknown.
     """
-    if np.any(cal_sat >= 0.75 * vdd):
+    return bool(np.any(cal_sat >= 0.75 * vdd))
+
+
+def calibrated_start(time, cal_done, cal_sat, vdd):
+    """Time at which CAL_DONE rose, provided CAL_SAT never did."""
+    if saturated(cal_sat, vdd):
         raise MeasureError("CAL_SAT rose: a search ended at code 0 or 31")
     rises = rising_edges(time, cal_done, 0.75 * vdd)
     if not len(rises):

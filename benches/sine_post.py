@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""ENOB and supply power of the sine record, from the first code after CAL_DONE."""
+"""CAL_SAT, and ENOB and supply power of the sine record from the first code after CAL_DONE.
+
+CAL_SAT is printed whenever the record can be read. ENOB and power are
+printed only when the search ended inside the trim range.
+"""
 import os
 from pathlib import Path
 
@@ -16,6 +20,11 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = ["clkd", "cal_done", "cal_sat", "code0", "code1", "code2", "code3", "idd"]
     time, waves = measure.read_wrdata(run / "sine.txt", names)
+    saturated = measure.saturated(waves["cal_sat"], vdd)
+    print(f"cal_sat = {int(saturated)}")
+    if saturated:
+        print("sine: no ENOB or power: CAL_SAT rose, a search ended at code 0 or 31")
+        return
     start = measure.calibrated_start(time, waves["cal_done"], waves["cal_sat"], vdd)
     edges, codes = measure.code_record(time, waves, vdd, start, SAMPLES)
 

@@ -291,3 +291,15 @@ def test_sine_post_on_a_garbled_record(tmp_path):
     env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, str(BENCHES / "sine_post.py")], env=env, capture_output=True, text=True)
     assert done.returncode == 1 and "no figure" in done.stdout
+
+
+def test_sine_post_on_a_saturated_search(tmp_path):
+    import subprocess
+    import sys
+    rows = ["0 0 0 0 0 1.2 0 0 0 0 0 0 0 0 0 -1e-3", "1e-9 1.2 1e-9 0 1e-9 1.2 1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 -1e-3"]
+    (tmp_path / "sine.txt").write_text("\n".join(rows) + "\n")
+    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(BENCHES / "sine_post.py")], env=env, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "cal_sat = 1" in done.stdout
+    assert "enob" not in done.stdout and "power_mw" not in done.stdout

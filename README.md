@@ -15,7 +15,26 @@ Albrix is a 4-bit, 500 MS/s flash ADC on IHP SG13G2, designed at transistor leve
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the clean-clone CI run of commit f5aef79 on 2026-12-24 (`bash .ci/run`, which runs `signoff run signoff/albrix.toml`), on the schematic netlists. The worst value over the corners is shown, with the corner where it occurs.
+
+| Row (specification limit) | Worst | Where | Bench |
+|---|---|---|---|
+| Trim step, smallest (at least 3 mV) | 3.16 mV | ss_cold | trim |
+| Trim step, largest (at most 6 mV) | 5.84 mV | ff_cold | trim |
+| Trim range down from code 16 (at least 45 mV) | 54.5 mV | ss_cold | trim |
+| Trim range up from code 16 (at least 45 mV) | 48.4 mV | ss_cold | trim |
+| Residual after the search, 40 mismatch samples (at most 5 mV) | 4.5 mV | ss_cold, ss_hot | residual |
+| Decision time at 2 mV overdrive (at most 0.8 ns) | 0.665 ns | ss_cold | decision |
+| Differential kickback through 200 ohm (at most 4 mV) | 2.22 mV | ff_cold | kickback |
+| Codes on a full-scale ramp (at least 16) | 16 at tt and ff_cold, no figure at ss_cold and ss_hot | | ramp |
+| Code reversals on the ramp (at most 0) | 0 at tt and ff_cold, no figure at ss_cold and ss_hot | | ramp |
+| DEC after the logic's clock, earliest (at least 0.1 ns, own row) | 0.425 ns | ff_cold | ramp |
+| DEC after the logic's clock, latest (at most 1.0 ns, own row) | 1.356 ns, not met | ss_cold | ramp |
+| ENOB, 128 samples of 238.28125 MHz at tt (at least 3.5 bit) | 3.886 bit | tt | sine |
+| Power with the ladder off at tt (at most 4 mW) | 1.372 mW | tt | sine |
+
+At the slow corners DEC changes up to 1.36 ns after the logic's clock on the ramp, later than the 1.0 ns that the logic's input constraint allows, so the ramp prints no code figure there. This is the open item of the first cut (see `signoff/pending` and doc/notes/dec_timing.rst). The residual is read from test inputs 1 mV apart, so each value is a midpoint with a resolution of 1 mV. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
+
 
 Every figure is from the schematic netlists (kit devices, junction areas, estimated wire loads), with the logic in RTL through ngspice's d_cosim on Icarus. No layout is drawn yet. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
