@@ -46,7 +46,7 @@ The architecture was reviewed before any design work, and a second reading of th
      - A ones-count encoder gives sixteen monotonic codes whatever the thresholds are, so the ramp rows pass after a failed calibration.
      - risks ramp rows (false pass)
      - Plain edge-and-OR-plane encoder. Whole-ADC benches print nothing unless CAL_DONE rose and CAL_SAT stayed low. The ramp counts drops and out-of-order transitions and prints the worst transition error. A planted fault reverses the calibration taps of the swapped cells.
-     - ramp and sine rows, planted fault on the sine row
+     - ramp and sine rows; the planted fault, caught by the calibration row of the sine run
    * - R8
      - CAL_DONE rose while the pipeline still held calibration decisions, so the first codes of a record were wrong.
      - risks monotonicity and ENOB
@@ -75,5 +75,5 @@ The architecture was reviewed before any design work, and a second reading of th
    * - S2
      - No bench checked that DEC changes inside the window that the logic's input delays assume (0.1 to 1.0 ns after CLKD), so a hold miss at the fast corner would mix two samples in one code.
      - risks every code at the fast corner
-     - CLKD is taken ahead of CLKA in the clock buffer. The ramp bench measures DEC against CLKD at every corner, earliest after full-scale steps and latest at the ramp's small overdrive, and prints no ramp figure when either lies outside the window.
-     - ramp bench (dec_early_ns, dec_late_ns)
+     - The case holds at the slow corners. CLKD is taken ahead of CLKA in the clock buffer, and the ramp bench measures DEC against CLKD at every corner, earliest after full-scale steps and latest along the ramp, and prints no code figure when either lies outside the window. DEC changed up to 1.36 ns after CLKD at ss_cold and 1.13 ns at ss_hot, so the fix of the comparator's output path is still open.
+     - dec_early and dec_late rows of the ramp bench; dec_late and the ramp rows stand in the pending list

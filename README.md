@@ -47,7 +47,7 @@ make sine      # main job: a typical-corner conversion that prints ENOB and powe
 make test      # unit tests, the logic test in Icarus, then signoff run on signoff/albrix.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). It takes about an hour on 8 cores, most of it in the residual bench's 80 mismatch runs and the four ramp runs.
+`make test` is what CI runs (`.ci/run`). The CI run of f5aef79 took about 97 minutes on 8 cores, against an aim of 30: its 97 bench runs add up to 536 core-minutes, of which the residual bench's 80 mismatch runs take about 260 and the four ramp runs, at 32 to 39 minutes each, about 140. CI prints the time of every run. The block benches `ladder`, `bias`, `clock` and `comparator` carry no row, so `signoff run` skips them; run them with `signoff sim signoff/albrix.toml NAME --corner CORNER`.
 
 ## Layout of the repository
 
