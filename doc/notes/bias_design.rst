@@ -20,7 +20,9 @@ to settle after IBIAS starts. The system must hold reset that long.
 Results
 -------
 
-``signoff sim build/dev/lad.toml bias_quick --corner CORNER``, schematic.
+From a development configuration with the same cells and options as the
+project's, schematic (``signoff sim signoff/albrix.toml bias --corner CORNER``
+in the project).
 vbn_dip_mv is the largest excursion of VBN in either direction during the
 evaluation half period, as a magnitude.
 

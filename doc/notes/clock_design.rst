@@ -15,7 +15,9 @@ CLKA rise minus the CLKD rise at half supply.
 Results
 -------
 
-``signoff sim build/dev/lad.toml clock_quick --corner CORNER``, schematic:
+From a development configuration with the same cells and options as the
+project's, schematic. In the project the bench runs as ``signoff sim
+signoff/albrix.toml clock --corner CORNER``.
 
 =========  =============  ============  ============  =======  ========
 Corner     clka_duty_pct  clka_rise_ps  clka_fall_ps  skew_ns  power_mw

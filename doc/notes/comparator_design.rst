@@ -130,8 +130,9 @@ VBN dip (mV)                       1.24     1.60
 
 The quick testbench (benches/cmp_quick.sp) runs six copies of each extreme
 cell side by side, after one forcing conversion, with ten halvings of a
-128 mV window. Run it as ``signoff sim build/dev/cmp.toml cmp_quick --corner
-CORNER``. Steps and ranges use prior 0, and the prior spread is printed apart.
+128 mV window. The figures below came from a development configuration with the same
+cells and options as the project's; in the project it runs as ``signoff sim
+signoff/albrix.toml comparator --corner CORNER``. Steps and ranges use prior 0, and the prior spread is printed apart.
 
 =================================  ===========  ===========
 Quick testbench                    tt           ss_cold

@@ -21,14 +21,17 @@ is about 0.15 %.
 
 The settling time of the slowest tap sets the logic's N_SETTLE. The slowest mode
 of the line is R_total C_total / pi^2, about 10 ns. From discharged taps, every
-tap is within 0.1 mV of its final value about 110 ns after LADEN rises, so we
-propose N_SETTLE = 55 cycles of 2 ns. The tap pair differences settle faster
-(50 ns) because the slowest mode is common to both taps of a pair.
+tap is within 0.1 mV of its final value about 110 ns after LADEN rises. The tap
+pair differences, which are all that a trim sees, settle faster (within 0.05 mV
+in 46 ns at ss_hot) because the slowest mode is common to both taps of a pair,
+so the logic waits 26 cycles of 2 ns.
 
 Results
 -------
 
-``signoff sim build/dev/lad.toml ladder_quick --corner CORNER``, schematic:
+From a development configuration with the same cells and options as the
+project's, schematic. In the project the bench runs as ``signoff sim
+signoff/albrix.toml ladder --corner CORNER``.
 
 =========  ==============  ==========  =========  ==============  ========  ============
 Corner     tap_error_mv    tap0_v      settle_ns  pair_settle_ns  n_settle  ladder_off_na

@@ -29,8 +29,8 @@ Search
 
 While rst_n is low every trim sits at code 16 and cal_en, ladder_en, cal_done
 and cal_sat are low. The first edge after release raises cal_en and ladder_en,
-and the ladder gets ``N_SETTLE`` cycles (default 16) before the first bit is
-tried. Then bits 4 down to 0 are tried on all fifteen comparators at once.
+and the ladder gets ``N_SETTLE`` cycles (default 26, from the settling of the
+ladder's tap pairs) before the first bit is tried. Then bits 4 down to 0 are tried on all fifteen comparators at once.
 
 Each bit takes six cycles. We count edges from the one that sets the bit
 (edge t). The decision sample register captures dec on every edge, and the
@@ -44,7 +44,7 @@ threshold, so the bit is kept at 1.
 At the edge that decides bit 0, cal_en and ladder_en fall, cal_sat is loaded
 from the final codes and the search stops its own clock through the kit's
 clock gate (sg13g2_lgcp_1). With the default ``N_SETTLE`` cal_en is high for
-46 cycles. A new reset restarts everything from code 16.
+56 cycles. A new reset restarts everything from code 16.
 
 Encoder and latency
 -------------------
@@ -121,7 +121,7 @@ Verification
 ------------
 
 ``make rtl-test`` runs the testbench in ``tests/rtl`` under Icarus with
-``N_SETTLE`` of 16 and 21. Stand-in comparators evaluate on the rising edge
+``N_SETTLE`` of 16 and 26. Stand-in comparators evaluate on the rising edge
 with the trim they hold and drive dec 0.6 ns later. The testbench checks:
 
 - every output is 0 or 1 at every falling edge, reset included
