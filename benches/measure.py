@@ -217,9 +217,33 @@ def code_record(time, waves, vdd, start, count, settle=0.5):
     return edges[:count + 1], bits_to_codes(bits, vdd)
 
 
-def dec_delays(time, clkd, decs, vdd, start, stop):
-    """Delays of every DEC change in [start, stop) from the last rising edge of CLKD."""
-    edges = rising_edges(time, clkd, 0.5 * vdd)
+def paired_edges(clka_edges, clkd_edges):
+    """Index of the CLKD edge that belongs to each CLKA edge: the nearest one.
+
+    CLKA and CLKD come from one clock buffer, so they are less than a quarter
+    period apart; a record where they are not is garbled.
+    """
+    if len(clka_edges) == 0 or len(clkd_edges) < 2:
+        raise MeasureError("too few clock edges to pair CLKA with CLKD")
+    quarter = 0.25 * np.median(np.diff(clkd_edges))
+    idx = np.clip(np.searchsorted(clkd_edges, clka_edges), 1, len(clkd_edges) - 1)
+    nearer = np.where(np.abs(clkd_edges[idx - 1] - clka_edges) <= np.abs(clkd_edges[idx] - clka_edges),
+                      idx - 1, idx)
+    if np.any(np.abs(clkd_edges[nearer] - clka_edges) > quarter):
+        raise MeasureError("a CLKA edge has no CLKD edge within a quarter period")
+    return nearer
+
+
+def dec_delays(time, clka, clkd, decs, vdd, start, stop):
+    """Delays from CLKD of every DEC change in [start, stop).
+
+    A change belongs to the evaluation at the last CLKA edge before it, and its
+    delay is taken from that evaluation's CLKD edge, so a change that comes
+    before CLKD has a negative delay.
+    """
+    clka_edges = rising_edges(time, clka, 0.5 * vdd)
+    clkd_edges = rising_edges(time, clkd, 0.5 * vdd)
+    own = clkd_edges[paired_edges(clka_edges, clkd_edges)]
     delays = []
     for wave in decs:
         above = wave >= 0.5 * vdd
@@ -230,10 +254,10 @@ def dec_delays(time, clkd, decs, vdd, start, stop):
             change = t0 + (0.5 * vdd - v0) * (t1 - t0) / (v1 - v0)
             if not start <= change < stop:
                 continue
-            before = edges[edges <= change]
-            if not len(before):
-                raise MeasureError("a DEC change comes before the first CLKD edge")
-            delays.append(change - before[-1])
+            evaluation = np.searchsorted(clka_edges, change, side="right") - 1
+            if evaluation < 0:
+                raise MeasureError("a DEC change comes before the first CLKA edge")
+            delays.append(change - own[evaluation])
     if not delays:
         raise MeasureError("no DEC change in the record")
     return np.array(delays)

@@ -25,22 +25,24 @@ def main():
     if start > PREAMBLE_NS * 1e-9:
         raise measure.MeasureError(f"CAL_DONE rose at {start * 1e9:.1f} ns, after the record began")
 
-    # DEC against CLKD, over the steps and the ramp
-    delays = measure.dec_delays(time, waves["clkd"], [waves[d] for d in decs], vdd,
+    # DEC against the CLKD edge of its evaluation, over the steps and the ramp
+    delays = measure.dec_delays(time, waves["clka"], waves["clkd"], [waves[d] for d in decs], vdd,
                                 PREAMBLE_NS * 1e-9, time[-1])
     early, late = delays.min() * 1e9, delays.max() * 1e9
     print(f"dec_early_ns = {early:.4f}")
     print(f"dec_late_ns = {late:.4f}")
     if not (DEC_WINDOW_NS[0] <= early and late <= DEC_WINDOW_NS[1]):
-        raise measure.MeasureError(f"DEC changes {early:.3f} to {late:.3f} ns after CLKD, "
-                                   f"outside {DEC_WINDOW_NS[0]} to {DEC_WINDOW_NS[1]} ns")
+        # the window rows judge this; no code figure is printed from such a record
+        print(f"ramp: no code figure: DEC changes {early:.3f} to {late:.3f} ns after CLKD, "
+              f"outside {DEC_WINDOW_NS[0]} to {DEC_WINDOW_NS[1]} ns")
+        return
 
     # codes of the ramp, each against the input at its own evaluation edge
     evaluations = measure.rising_edges(time, waves["clka"], 0.5 * vdd)
     ramp_edges = evaluations[evaluations >= RAMP_NS * 1e-9]
     clkd_edges = measure.rising_edges(time, waves["clkd"], 0.5 * vdd)
-    # CLKD leads CLKA, so the CLKD edge of an evaluation is the last one before it
-    first = np.searchsorted(clkd_edges, ramp_edges[0]) - 1 + LATENCY
+    # the CLKD edge of an evaluation is the one nearest its CLKA edge
+    first = measure.paired_edges(ramp_edges[:1], clkd_edges)[0] + LATENCY
     count = len(clkd_edges) - first - 1
     edges, codes = measure.code_record(time, waves, vdd, clkd_edges[first] - 1e-12, count)
     sampled = ramp_edges[:count]

@@ -20,9 +20,19 @@ XA4N CLKA a3 VSS VSS sg13_lv_nmos w=23u l=0.13u ng=11 as=0
 XA4P CLKA a3 VDD VDD sg13_lv_pmos w=46u l=0.13u ng=23 as=0
 
 * logic branch
-* CLKD taps the first stage, so it leads CLKA by the delay of stages 2 to 4
-* minus one light stage, about 0.1 ns at tt. DEC then changes after CLKD.
-XD1N CLKD clk_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0
-XD1P CLKD clk_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0
+* CLKD is taken after CLKA's third stage through three more inverters, two of
+* them slowed by a gate load, so that it lags CLKA by a delay that follows the
+* corner: DEC must change between 0.1 ns (fast decisions, ff_cold) and 1.0 ns
+* (2 mV decisions, ss_cold) after CLKD.
+XD1N d1 a3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0 $ small: its gate adds little to stage 4's input
+XD1P d1 a3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0
+XD1C VSS d1 VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0 $ gate load that sets the lag
+XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0
+XD2P d2 d1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0
+XD2C VSS d2 VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0
+XW4 d1 VSS cparasitic c=1f
+XW5 d2 VSS cparasitic c=1f
+XD3N CLKD d2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0 $ drives the logic's clock pin and its wire
+XD3P CLKD d2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0
 
 .ends clock_buffer

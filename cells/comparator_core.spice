@@ -101,22 +101,26 @@ XVNC CALENB DN CALENB VSS sg13_lv_nmos w=0.15u l=0.23u ng=1 as=0 $ on DN while C
 * the threshold follow the previous decision.
 XBP1 OPB OUTP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0 $ light load on the latch outputs
 XBN1 OPB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
-XBP2 OPA OPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
-XBN2 OPA OPB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0
+XBP2 OPA OPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0
+XBN2 OPA OPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0
 XBP3 ONB OUTN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0
 XBN3 ONB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
-XBP4 ONA ONB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
-XBN4 ONA ONB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0
+XBP4 ONA ONB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0
+XBN4 ONA ONB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0
 
-* SR latch
-XSDP DEC ONA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0 $ drives one flop input and its wire
-XSDQ DEC DECB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
-XSDN DEC ONA SDM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0
-XSDM SDM DECB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0
-XSBP DECB OPA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
-XSBQ DECB DEC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0
-XSBN DECB OPA SBM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0
-XSBM SBM DEC VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0
+* set-reset latch
+* DEC is pulled down straight from OPB, two stages after OUTP falls, and pulled
+* up from ONA, three stages after OUTN falls; DECB mirrors this. A weak pair of
+* cross-coupled inverters holds the state while CLK is low. The NAND latch this
+* replaces needed four stages to pull DEC down, 0.3 ns at ss_cold.
+XSDU DEC ONA VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0 $ drives one flop input and its wire
+XSDD DEC OPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0
+XSBU DECB OPA VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0 $ same as the DEC side, so both inverter chains see one load
+XSBD DECB ONB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0
+XKDP DEC DECB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0 $ keeper, about eight times weaker than the drivers
+XKDN DEC DECB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0
+XKBP DECB DEC VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0
+XKBN DECB DEC VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0
 
 * wire loads
 XCWGP GP VSS cparasitic c=2f

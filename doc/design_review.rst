@@ -75,5 +75,5 @@ The architecture was reviewed before any design work, and a second reading of th
    * - S2
      - No bench checked that DEC changes inside the window that the logic's input delays assume (0.1 to 1.0 ns after CLKD), so a hold miss at the fast corner would mix two samples in one code.
      - risks every code at the fast corner
-     - The case holds at the slow corners. CLKD is taken ahead of CLKA in the clock buffer, and the ramp bench measures DEC against CLKD at every corner, earliest after full-scale steps and latest along the ramp, and prints no code figure when either lies outside the window. DEC changed up to 1.36 ns after CLKD at ss_cold and 1.13 ns at ss_hot, so the fix of the comparator's output path is still open.
+     - The case held at the slow corners of the first cut: DEC changed up to 1.36 ns after CLKD at ss_cold and 1.13 ns at ss_hot (CI run of f5aef79). The ramp bench measures DEC from the CLKD edge of its own evaluation at every corner, earliest after full-scale steps and latest along the ramp, prints both and no code figure when either lies outside the window. The comparator's latch now drives DEC in two or three stages instead of three or four, and CLKD lags CLKA by a delay that grows at the slow corners, so the window holds at all four corners (dec_timing note; README for the CI run).
      - dec_early and dec_late rows of the ramp bench; dec_late and the ramp rows stand in the pending list

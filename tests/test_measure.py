@@ -254,18 +254,44 @@ def test_calibration_flags():
         m.calibrated_start(time, 0 * waves["cal_done"], waves["cal_sat"], 1.2)
 
 
-def test_dec_delays_from_clkd():
-    period, step, vdd = 2e-9, 10e-12, 1.2
-    time = np.arange(0, 6 * period, step)
-    phase = np.mod(time, period)
-    clkd = np.where(phase < period / 2, vdd, 0.0)
-    early = np.where(np.mod(np.floor((time - 0.3e-9) / period), 2) == 1, vdd, 0.0)
-    late = np.where(np.mod(np.floor((time - 0.8e-9) / period), 2) == 1, vdd, 0.0)
-    delays = m.dec_delays(time, clkd, [early, late], vdd, period, 6 * period)
-    assert delays.min() == pytest.approx(0.3e-9, abs=11e-12)
-    assert delays.max() == pytest.approx(0.8e-9, abs=11e-12)
-    with pytest.raises(m.MeasureError):
-        m.dec_delays(time, clkd, [0 * early], vdd, 0, 6 * period)
+def clock_pair(lag, period=2e-9, step=10e-12, vdd=1.2, cycles=6):
+    time = np.arange(0, cycles * period, step)
+    clka = np.where(np.mod(time, period) < period / 2, vdd, 0.0)
+    clkd = np.where(np.mod(time - lag, period) < period / 2, vdd, 0.0)
+    return time, clka, clkd
+
+
+def toggling(time, delay, period=2e-9, vdd=1.2):
+    """A DEC that changes delay after every CLKA edge."""
+    return np.where(np.mod(np.floor((time - delay) / period), 2) == 1, vdd, 0.0)
+
+
+@pytest.mark.parametrize("lag", [-0.1e-9, 0.2e-9])
+def test_dec_delays_from_clkd(lag):
+    period, vdd = 2e-9, 1.2
+    time, clka, clkd = clock_pair(lag)
+    early, late = toggling(time, 0.5e-9), toggling(time, 1.1e-9)
+    for order in ([early, late], [late, early]):
+        delays = m.dec_delays(time, clka, clkd, order, vdd, period, 6 * period)
+        assert delays.min() == pytest.approx(0.5e-9 - lag, abs=11e-12)
+        assert delays.max() == pytest.approx(1.1e-9 - lag, abs=11e-12)
+
+
+def test_dec_before_clkd_is_negative():
+    # CLKD lags CLKA by 0.3 ns and DEC changes 0.1 ns after CLKA
+    time, clka, clkd = clock_pair(0.3e-9)
+    delays = m.dec_delays(time, clka, clkd, [toggling(time, 0.1e-9)], 1.2, 2e-9, 12e-9)
+    assert delays.max() == pytest.approx(-0.2e-9, abs=11e-12)
+
+
+def test_dec_delays_fail_without_change_or_pairing():
+    time, clka, clkd = clock_pair(0.2e-9)
+    with pytest.raises(m.MeasureError, match="no DEC change"):
+        m.dec_delays(time, clka, clkd, [0 * clka], 1.2, 0, 12e-9)
+    # CLKD half a period off CLKA: no edge pairs
+    time, clka, clkd = clock_pair(1.0e-9)
+    with pytest.raises(m.MeasureError, match="quarter period"):
+        m.dec_delays(time, clka, clkd, [toggling(time, 0.5e-9)], 1.2, 2e-9, 12e-9)
 
 
 # post scripts

@@ -4,8 +4,8 @@ Comparator family: design notes
 The eight comparators (cmp_t000 to cmp_t140) share one core, comparator_core,
 and differ only in their input pair and the devices that balance its charge.
 The core holds the input mux, a StrongARM with cascode isolation and a biased
-tail, the 5-bit trim with the CALEN half unit, output buffers and the NAND SR
-latch.
+tail, the 5-bit trim with the CALEN half unit, output buffers and a set-reset
+latch with a weak keeper.
 
 Topology
 --------
@@ -21,6 +21,19 @@ Most of the decision time is spent discharging DP and DN. The trim bank sits
 on these nodes, and they fall all the way to ground while the latch
 regenerates, so the time goes roughly as the DP capacitance over the tail
 current. That is why the tail is large and the trim bank is kept small.
+
+Output stage
+------------
+
+OUTP and OUTN each drive one small inverter (0.4u/0.3u), which keeps the
+latch state off the StrongARM outputs, and a second one (0.3u/0.5u). DEC is
+pulled down by an NMOS on OPB, two stages after OUTP falls, and pulled up by a
+PMOS on ONA, three stages after OUTN falls; DECB mirrors this with the same
+devices, so both inverter chains see the same load. A pair of cross-coupled
+inverters at 0.3u/0.5u, about eight times weaker than the drivers, holds the
+state while CLK is low. At ss_cold and 2 mV overdrive DEC now follows the
+output split by 0.14 ns (falling) and 0.16 ns (rising), against 0.27 and 0.21 ns
+with the NAND latch (decision bench's records, read with a scratch script).
 
 Trim
 ----
@@ -181,6 +194,12 @@ Threshold followed the previous decision (28 mV, then 71 mV)
     with a floating source depending on the other input, so the last
     decision unbalanced the outputs. Two inverters a side now isolate the
     latch. At tt the spread between priors is now below 1 mV.
+
+DEC came too late after CLKD at the slow corners
+    The NAND latch after two inverters a side took four stages to pull DEC
+    down after OUTP fell, 0.27 ns at ss_cold. Driving DEC and DECB straight
+    from the inverter outputs, with a keeper, leaves two stages for the fall
+    and three for the rise. See dec_timing.rst for the clock side.
 
 Step too small with the trim on XP and XN
     Trim units on the latch nodes gave about 3 mV a step at 0.45 um units and
