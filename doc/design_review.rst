@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
+The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -75,5 +75,10 @@ The architecture was reviewed before any design work, and a second reading of th
    * - S2
      - No bench checked that DEC changes inside the window that the logic's input delays assume (0.1 to 1.0 ns after CLKD), so a hold miss at the fast corner would mix two samples in one code.
      - risks every code at the fast corner
-     - The case held at the slow corners of the first cut: DEC changed up to 1.36 ns after CLKD at ss_cold and 1.13 ns at ss_hot (CI run of f5aef79). The ramp bench measures DEC from the CLKD edge of its own evaluation at every corner, earliest after full-scale steps and latest along the ramp, prints both and no code figure when either lies outside the window. The comparator's latch now drives DEC in two or three stages instead of three or four, and CLKD lags CLKA by a delay that grows at the slow corners, so the window holds at all four corners (dec_timing note; README for the CI run).
-     - dec_early and dec_late rows of the ramp bench; dec_late and the ramp rows stand in the pending list
+     - The case held at the slow corners of the first cut: DEC changed up to 1.36 ns after CLKD at ss_cold and 1.13 ns at ss_hot (CI run of f5aef79). The ramp bench measures DEC from the CLKD edge of its own evaluation at every corner, earliest after full-scale steps and latest along the ramp, prints both and no code figure when either lies outside the window. The comparator's latch now drives DEC in two or three stages instead of three or four, and CLKD lags CLKA by a delay that grows at the slow corners, so the window holds at all four corners: 0.184 ns earliest at ff_cold, 0.813 ns latest at ss_cold (CI run of 190a941).
+     - dec_early and dec_late rows of the ramp bench at every corner
+   * - T1
+     - The residual bench holds two comparators on the shared input, the whole converter fifteen. Near an outer threshold the other thirteen decide hard while the outer comparator still integrates, and their kicks on the shared input do not occur during the search, where each tap pair sees two comparators.
+     - costs ENOB; risks model agreement
+     - Open. On the tt ramp comparators 0 and 14 sit about 5 mV farther out than the residual bench puts them at the same trim code (integration note). No row of the specification fails on it; the ENOB at tt stays above its limit. The model has to carry this kick.
+     - ramp bench's transition_error_mv (printed, no row); agreement bench (pending)

@@ -1,6 +1,6 @@
 .. Typed out by doc/results_table.py from the table of a signoff run; do not edit.
 
-From the clean-clone CI run of commit f5aef79 on 2026-12-24 (signoff run signoff/albrix.toml), schematic netlists.
+From the clean-clone CI run of commit 190a941 (signoff run signoff/albrix.toml), schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +31,10 @@ From the clean-clone CI run of commit f5aef79 on 2026-12-24 (signoff run signoff
      - met on the schematic
    * - Threshold shift from the mid code to the lowest code
      - at least 45
-     - 54.5
+     - 54.438
      - mV
      - ss_cold
-     - 54.5
+     - 54.438
      - 83.812
      - met on the schematic
    * - Threshold shift from the mid code to the highest code
@@ -49,57 +49,57 @@ From the clean-clone CI run of commit f5aef79 on 2026-12-24 (signoff run signoff
      - at most 5
      - 4.5
      - mV
-     - ss_cold sample 3
+     - ss_hot sample 8
      - 0.5
      - 4.5
      - met on the schematic
    * - Clock edge to half-supply output split at 2 mV overdrive
      - at most 0.8
-     - 0.665
+     - 0.6641
      - ns
      - ss_cold
-     - 0.4098
-     - 0.665
+     - 0.4095
+     - 0.6641
      - met on the schematic
    * - Differential kickback at the comparator input through 200 ohm
      - at most 4
-     - 2.2169
+     - 2.217
      - mV
      - ff_cold
      - 1.8492
-     - 2.2169
+     - 2.217
      - met on the schematic
    * - Output codes seen on a full-scale ramp after calibration
      - at least 16
+     - 16
      - 
-     - 
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 16
+     - 16
+     - met on the schematic
    * - Code reversals on a rising full-scale ramp after calibration
      - at most 0
+     - 0
      - 
-     - 
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met on the schematic
    * - ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s
      - at least 3.5
-     - 3.8862
+     - 3.7448
      - bit
      - tt
-     - 3.8862
-     - 3.8862
+     - 3.7448
+     - 3.7448
      - met on the schematic
    * - Supply power at 500 MS/s with the ladder off
      - at most 4
-     - 1.3722
+     - 1.4309
      - mW
      - tt
-     - 1.3722
-     - 1.3722
+     - 1.4309
+     - 1.4309
      - met on the schematic
    * - Largest gap between model and transistor transition levels
      - at most 3
@@ -165,3 +165,27 @@ From the clean-clone CI run of commit f5aef79 on 2026-12-24 (signoff run signoff
      - 
      - 
      - not measured
+   * - CAL_SAT after the start-up search of the sine run
+     - at most 0
+     - 0
+     - 
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Earliest DEC change after the logic's clock, after full-scale steps
+     - at least 0.1
+     - 0.1836
+     - ns
+     - ff_cold
+     - 0.1836
+     - 0.2369
+     - met on the schematic
+   * - Latest DEC change after the logic's clock, on the ramp
+     - at most 1
+     - 0.8133
+     - ns
+     - ss_cold
+     - 0.4625
+     - 0.8133
+     - met on the schematic

@@ -28,4 +28,4 @@ ss_hot     0.235           0.609          16     0
 ff_cold    0.184           0.463          16     0
 =========  ==============  =============  =====  =========
 
-The figures of record are those of the CI run in README.md.
+The CI run of 190a941 gave the same figures at every corner (README.md).

@@ -17,3 +17,14 @@ A planted fault needs a failing figure, not a missing one
 ---------------------------------------------------------
 
 The planted fault that reverses the calibration taps of comparators 0 to 6 did what it should in the circuit: CAL_SAT rose and the sine bench printed no ENOB. The sign-off tool counted that as an error of the enob row, not as a catch, because a fault must turn a passing figure into a failing one. The sine post script now prints ``cal_sat`` (0 or 1) whenever its record can be read, and ENOB and power only when CAL_SAT stayed low. The fault is aimed at the calibration row on that figure.
+
+Open: the outer thresholds sit wider in the whole converter
+-----------------------------------------------------------
+
+Not fixed yet, and no row of the specification fails on it; it costs ENOB. On the ramp at tt, comparators 0 and 14 change about 5 mV farther out than the residual bench puts comparator 14 at the same trim code, while the inner comparators sit within 4 mV of their ideal levels. The runs behind this, all at tt on the schematic:
+
+- residual bench, comparator 14 at trim code 16 after its search: 143.5 mV at both priors, in the first cut and after the latch and clock change of the DEC window fix (development runs);
+- ramp bench, first cut (a development run of commit c73380b): comparators 0 and 14 at trim code 15 and transitions at -144.3 and +143.7 mV;
+- ramp bench after the DEC window fix (development run): the same two comparators ended their search one code higher, at 16, and their transitions moved to -150.3 and +149.7 mV. The sine bench then gave an ENOB of 3.745 instead of the 3.886 of the CI run of f5aef79.
+
+The trim codes were read from a scratch copy of the ramp deck stopped after the search. The last bit of the search for these two comparators sits about 1 mV from its decision, so a small change in timing can turn it. The larger part, about 5 mV either way, is in conversion: the residual bench has two comparators on the shared input, the whole converter fifteen, and near the outer thresholds the other thirteen decide hard while the outer one is still integrating. Their decisions kick the shared input through 200 ohm in one direction in the converter's frame (the swapped cells flip both their frame and their decision). The calibration taps see only the two comparators of each tap pair. This is the likely cause and has not been shown by a run that isolates it. The residual bench therefore understates the outer comparators' error in the whole converter. The model and its agreement bench, which come with a later issue, have to carry this kick.

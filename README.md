@@ -15,26 +15,32 @@ Albrix is a 4-bit, 500 MS/s flash ADC on IHP SG13G2, designed at transistor leve
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit f5aef79 on 2026-12-24 (`bash .ci/run`, which runs `signoff run signoff/albrix.toml`), on the schematic netlists. The worst value over the corners is shown, with the corner where it occurs.
+The figures below are from the clean-clone CI run of commit 190a941 on 2026-12-24 (`bash .ci/run`, which runs `signoff run signoff/albrix.toml`; verdict SIGNOFF OPEN), on the schematic netlists. The worst value over the corners is shown, with the corner where it occurs.
 
 | Row (specification limit) | Worst | Where | Bench |
 |---|---|---|---|
 | Trim step, smallest (at least 3 mV) | 3.16 mV | ss_cold | trim |
 | Trim step, largest (at most 6 mV) | 5.84 mV | ff_cold | trim |
-| Trim range down from code 16 (at least 45 mV) | 54.5 mV | ss_cold | trim |
+| Trim range down from code 16 (at least 45 mV) | 54.4 mV | ss_cold | trim |
 | Trim range up from code 16 (at least 45 mV) | 48.4 mV | ss_cold | trim |
-| Residual after the search, 40 mismatch samples (at most 5 mV) | 4.5 mV | ss_cold, ss_hot | residual |
-| Decision time at 2 mV overdrive (at most 0.8 ns) | 0.665 ns | ss_cold | decision |
+| Residual after the search, 40 mismatch samples (at most 5 mV) | 4.5 mV | ss_hot | residual |
+| Decision time at 2 mV overdrive (at most 0.8 ns) | 0.664 ns | ss_cold | decision |
 | Differential kickback through 200 ohm (at most 4 mV) | 2.22 mV | ff_cold | kickback |
-| Codes on a full-scale ramp (at least 16) | 16 at tt and ff_cold, no figure at ss_cold and ss_hot | | ramp |
-| Code reversals on the ramp (at most 0) | 0 at tt and ff_cold, no figure at ss_cold and ss_hot | | ramp |
-| DEC after the logic's clock, earliest (at least 0.1 ns, own row) | 0.425 ns | ff_cold | ramp |
-| DEC after the logic's clock, latest (at most 1.0 ns, own row) | 1.356 ns, not met | ss_cold | ramp |
-| ENOB, 128 samples of 238.28125 MHz at tt (at least 3.5 bit) | 3.886 bit | tt | sine |
-| Power with the ladder off at tt (at most 4 mW) | 1.372 mW | tt | sine |
+| Codes on a full-scale ramp (at least 16) | 16 at every corner | | ramp |
+| Code reversals on the ramp (at most 0) | 0 at every corner | | ramp |
+| DEC after the logic's clock, earliest (at least 0.1 ns, own row) | 0.184 ns | ff_cold | ramp |
+| DEC after the logic's clock, latest (at most 1.0 ns, own row) | 0.813 ns | ss_cold | ramp |
+| CAL_SAT after the sine run's search (0, own row) | 0 | tt | sine |
+| ENOB, 128 samples of 238.28125 MHz at tt (at least 3.5 bit) | 3.745 bit | tt | sine |
+| Power with the ladder off at tt (at most 4 mW) | 1.431 mW | tt | sine |
 
-At the slow corners DEC changes up to 1.36 ns after the logic's clock on the ramp, later than the 1.0 ns that the logic's input constraint allows, so the ramp prints no code figure there. This is the open item of the first cut (see `signoff/pending` and doc/notes/dec_timing.rst). The residual is read from test inputs 1 mV apart, so each value is a midpoint with a resolution of 1 mV. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
+The residual is read from test inputs 1 mV apart, so each value is a midpoint with a resolution of 1 mV. The latest DEC figure is taken over every change on the ramp, including overdrives below 2 mV, so it bounds the 2 mV figure from above (doc/notes/dec_timing.rst). The ramp's worst transition error, printed without a row, is 12.4 mV at ff_cold and 10.3 mV at tt, at the outermost comparators; this open finding (T1 in the design review) is why the ENOB at tt is 3.745 and not higher. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
+![Ramp codes after calibration at the four corners, CI run of 190a941](doc/ramp_codes.png)
+
+![DEC changes against the window of the logic's input delays, CI run of 190a941](doc/dec_window.png)
+
+The two plots are drawn by `doc/plots.py` (which needs matplotlib; the tests do not) from that run's ramp records.
 
 Every figure is from the schematic netlists (kit devices, junction areas, estimated wire loads), with the logic in RTL through ngspice's d_cosim on Icarus. No layout is drawn yet. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -47,7 +53,7 @@ make sine      # main job: a typical-corner conversion that prints ENOB and powe
 make test      # unit tests, the logic test in Icarus, then signoff run on signoff/albrix.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). The CI run of f5aef79 took about 97 minutes on 8 cores, against an aim of 30: its 97 bench runs add up to 536 core-minutes, of which the residual bench's 80 mismatch runs take about 260 and the four ramp runs, at 32 to 39 minutes each, about 140. CI prints the time of every run. The block benches `ladder`, `bias`, `clock` and `comparator` carry no row, so `signoff run` skips them; run them with `signoff sim signoff/albrix.toml NAME --corner CORNER`.
+`make test` is what CI runs (`.ci/run`). The CI run of 190a941 took about 93 minutes on 8 cores, against an aim of 30: its 97 bench runs add up to 516 core-minutes, of which the residual bench's 80 mismatch runs take about 228 and the four ramp runs, at 36 to 43 minutes each, about 158. CI prints the time of every run. The block benches `ladder`, `bias`, `clock` and `comparator` carry no row, so `signoff run` skips them; run them with `signoff sim signoff/albrix.toml NAME --corner CORNER`.
 
 ## Layout of the repository
 
