@@ -13,21 +13,25 @@ PREAMBLE_NS = 140.0
 RAMP_NS = 152.0
 LSB_MV = 20.0
 DEC_WINDOW_NS = (0.1, 1.0)
+DECS = [f"dec{i}" for i in range(15)]
+NAMES = ["clkd", "cal_done", "cal_sat", "code0", "code1", "code2", "code3", "inp", "inn", "clka"] + DECS
+
+
+def window_delays(time, waves, vdd):
+    """DEC against the CLKD edge of its evaluation, over the steps and the ramp."""
+    return measure.dec_delays(time, waves["clka"], waves["clkd"], [waves[d] for d in DECS], vdd,
+                              PREAMBLE_NS * 1e-9, time[-1])
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    decs = [f"dec{i}" for i in range(15)]
-    names = ["clkd", "cal_done", "cal_sat", "code0", "code1", "code2", "code3", "inp", "inn", "clka"] + decs
-    time, waves = measure.read_wrdata(run / "ramp.txt", names)
+    time, waves = measure.read_wrdata(run / "ramp.txt", NAMES)
     start = measure.calibrated_start(time, waves["cal_done"], waves["cal_sat"], vdd)
     if start > PREAMBLE_NS * 1e-9:
         raise measure.MeasureError(f"CAL_DONE rose at {start * 1e9:.1f} ns, after the record began")
 
-    # DEC against the CLKD edge of its evaluation, over the steps and the ramp
-    delays = measure.dec_delays(time, waves["clka"], waves["clkd"], [waves[d] for d in decs], vdd,
-                                PREAMBLE_NS * 1e-9, time[-1])
+    delays = window_delays(time, waves, vdd)
     early, late = delays.min() * 1e9, delays.max() * 1e9
     print(f"dec_early_ns = {early:.4f}")
     print(f"dec_late_ns = {late:.4f}")

@@ -96,17 +96,18 @@ XVPC CALENA DP CALENA VSS sg13_lv_nmos w=0.15u l=0.23u ng=1 as=0 $ half unit at 
 XVNC CALENB DN CALENB VSS sg13_lv_nmos w=0.15u l=0.23u ng=1 as=0 $ on DN while CALEN is high
 
 * output buffers
-* Two inverters a side keep the latch state off OUTP and OUTN. A NAND input
-* loads its node differently with the other input high or low, and that made
-* the threshold follow the previous decision.
+* The first inverter a side keeps the latch drivers off OUTP and OUTN: a gate
+* whose channel depends on the held state loads its node differently after
+* each decision, and that made the threshold follow the previous decision.
+* The second inverter gives the active-low drive for the PMOS latch drivers.
 XBP1 OPB OUTP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0 $ light load on the latch outputs
 XBN1 OPB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
-XBP2 OPA OPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0
-XBN2 OPA OPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0
+XBP2 OPA OPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0 $ its rise only turns a driver off, so it is small
+XBN2 OPA OPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0 $ its fall turns the 1.6u PMOS driver on, the timed edge
 XBP3 ONB OUTN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0
 XBN3 ONB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
-XBP4 ONA ONB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0
-XBN4 ONA ONB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0
+XBP4 ONA ONB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0 $ as XBP2
+XBN4 ONA ONB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0 $ as XBN2
 
 * set-reset latch
 * DEC is pulled down straight from OPB, two stages after OUTP falls, and pulled

@@ -8,6 +8,7 @@ ramp_codes.txt and the deck's ramp.txt. Needs matplotlib, which the
 project's tests do not use.
 """
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -20,8 +21,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import ramp_post  # noqa: E402
 
-CORNERS = {"tt": 1.2, "ss_cold": 1.14, "ss_hot": 1.14, "ff_cold": 1.32}
 HERE = Path(__file__).resolve().parent
+LIMITS = HERE.parent / "signoff" / "albrix.limits.toml"
+# corner name and supply, as the specification's limits give them
+CORNERS = {c["name"]: c["vdd"] for c in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
 def transfer(runs, label):
@@ -42,12 +45,9 @@ def transfer(runs, label):
 
 def window(runs, label):
     fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
-    decs = [f"dec{i}" for i in range(15)]
-    names = ["clkd", "cal_done", "cal_sat", "code0", "code1", "code2", "code3", "inp", "inn", "clka"] + decs
     for row, (corner, vdd) in enumerate(CORNERS.items()):
-        time, waves = measure.read_wrdata(runs / corner / "ramp.txt", names)
-        delays = measure.dec_delays(time, waves["clka"], waves["clkd"], [waves[d] for d in decs], vdd,
-                                    ramp_post.PREAMBLE_NS * 1e-9, time[-1]) * 1e9
+        time, waves = measure.read_wrdata(runs / corner / "ramp.txt", ramp_post.NAMES)
+        delays = ramp_post.window_delays(time, waves, vdd) * 1e9
         ax.plot(delays, np.full_like(delays, row), "|", ms=12)
     for edge in ramp_post.DEC_WINDOW_NS:
         ax.axvline(edge, color="k", ls="--", lw=1)
