@@ -29,3 +29,8 @@ ff_cold    0.184           0.463          16     0
 =========  ==============  =============  =====  =========
 
 The CI run of 190a941 gave the same figures at every corner (README.md).
+
+A window check that hid its own figures
+---------------------------------------
+
+The first version of the ramp post script stopped with an error when DEC left the window, after printing the two window figures. signoff takes no figure from a post script that exits with an error, so at ss_cold and ss_hot the dec_early row, which held there, had no value at all, and it was not on the pending list. The CI run of the submitted commit c73380b failed, most likely on this; the part of its log that could be read here shows only that `make signoff` failed. The post script now prints the window figures and, outside the window, a line saying that no code figure follows, and ends normally, so the window rows are judged at every corner and only the code rows go without a figure.
