@@ -12,7 +12,8 @@ XICAN CALENA CALENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
 
 * input mux
 * The PMOS half does most of the work at the 0.8 V common mode. Together the
-* pair stays near 200 ohm, so the gate pole is about 10 ps behind the source.
+* pair is about 0.9 to 1.6 kohm at tt and 1.2 to 2.7 kohm at ss_cold (gate at
+* 0.87 and 0.73 V), so a gate settles with a time constant near 80 ps at ss_cold.
 XMSPN INP CALENB GP VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0 $ minimum length for low on-resistance
 XMSPP INP CALENA GP VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=0 $ twice the NMOS for hole mobility
 XMSNN INN CALENB GN VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0

@@ -142,7 +142,7 @@ Trim step below 3 mV at ss_cold
 Open items
 ----------
 
-The decision row is still unmet at ss_cold (0.917 ns against 0.8 ns), and the trim step and ranges fail there too (2.09 mV, 36.6 mV and 32.7 mV). The remaining DP and DN wiring is the first target: the trim poly bars (3.5 fF a side), the DP and DN links from D to K, which cross the pair row and channel E (about 10 um of Metal4 each), and the 1.8 fF between DP and DN. OUTP and OUTN still carry 1.1 fF to each other and 1.0 fF to VDD. A floorplan with the cascodes directly over the pair drains should remove most of the Metal4 on DP and DN. If the wiring cannot come down far enough, wider reset devices for DP and DN in comparator_core would remove the prior spread at the slow corners, but that is a change of the shared core and is not made here.
+The decision row is still unmet at ss_cold (0.917 ns against 0.8 ns), and the trim step and ranges fail there too (2.09 mV, 36.6 mV and 32.7 mV). The remaining DP and DN wiring is the first target: the trim poly bars (3.5 fF a side), the DP and DN links from D to K, which cross the pair row and channel E (about 10 um of Metal4 each), and the 1.8 fF between DP and DN. OUTP and OUTN still carry 1.1 fF to each other and 1.0 fF to VDD. A floorplan with the cascodes directly over the pair drains should remove most of the Metal4 on DP and DN. Wider reset devices for DP and DN were then drawn (1 um and 1.5 um, with and without a wider latch and tail). They remove most of the prior spread, but the extra drain on DP and DN slows the decision further, so none went in (comparator note, section Decision time of 0.94 ns at ss_cold on the drawn cell).
 
 In the converter's configuration, with the 0.25 um unit and the undrawn comparators at 9.3 fF on DP and DN, the clean-clone run of 934d32b (``bash .ci/run``, stopped during the residual bench's ss_hot samples) gave a decision time of 0.936 ns at ss_cold and 0.811 ns at ss_hot, thresholds after a 0 and after a 1 of 133.9 and 127.5 mV at ss_cold, and a smallest trim step of 2.25 mV at ss_cold (3.00 mV at ss_hot). Five of the first 33 ss_cold residual samples were above 5 mV and two had a decision still between logic levels at the next evaluation. The ramp held 16 codes, no reversal and transitions within 4.25 mV at every corner, with DEC at most 0.979 ns after CLKD at ss_cold. Every one of these misses traces back to DP and DN: their wiring and their incomplete reset at the slow corners.
 

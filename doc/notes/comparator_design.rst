@@ -312,6 +312,65 @@ Trim step outside 3 to 6 mV at the crossings (open)
     that the window allows, so only a smaller spread can fix it. See the
     Crossings document, section Misses.
 
+Decision time of 0.94 ns at ss_cold on the drawn cell (open)
+    The extracted cmp_t140 decides in 0.937 ns at ss_cold against the 0.8 ns
+    row (``signoff sim signoff/cmp_t140.toml decision --corner ss_cold -j 1``
+    on 1d226dc). Saving the internal nodes of that deck shows where the time
+    goes at 2 mV above the threshold. DP and DN reach 0.6 V 0.26 ns after the
+    edge, XP and XN fall in the next 0.15 ns, and the outputs then sit near
+    0.7 V, where both latch devices are weak at 1.14 V and -20 C, for most
+    of the remaining 0.4 ns. The integration also changes sign on the way.
+    DP falls first and DN overtakes it after about 0.5 ns, because the pair
+    starts from the TAIL voltage left by the reset, where the narrow device
+    with the higher gate dominates in subthreshold.
+
+    TAIL floats while CLK is low and the pair charges it to the higher gate
+    less a threshold, so it keeps the level of the last input. On the ss_cold
+    deck of 4ec0080 (below), after the decision bench's 0.2 V forcing
+    conversions, it stood at 0.451 V after a 0 and 0.511 V after a 1 at the
+    test edge. A second slow node is the gate itself. The input mux is not
+    near 200 ohm, as the core's comment used to say. A DC operating point of
+    its two devices gives 1.2 kohm at 0.87 V and 2.7 kohm at 0.73 V at ss and
+    -20 C (0.9 and 1.6 kohm at tt), and on the same deck GN took 0.45 ns to
+    come within 1 mV of its input after the forcing step.
+
+    Three attempts were drawn or simulated, each on the extracted cell at
+    ss_cold with the decision bench:
+
+    ====================================================  ========  ========  ============
+    Attempt                                               ss_cold   ss_hot    Prior spread
+    ====================================================  ========  ========  ============
+    1d226dc as drawn, reset devices of DP and DN 0.5 um   0.937 ns  0.812 ns  6.5 mV
+    DP and DN reset 1 um, drawn (4668d12)                 0.994 ns  0.839 ns  3.0 mV
+    DP and DN reset 1.5 um, drawn (877eee3)               no split  0.872 ns
+    Reset 1 um, latch NMOS 2 um, PMOS 1.5 um, tail of 56  0.903 ns  0.763 ns  2.5 mV
+    units, drawn (4ec0080)
+    4ec0080 with TAIL reset to VSS from an inverted CLK   0.786 ns            3.4 mV
+    4ec0080 with TAIL reset to VDD by a PMOS              0.944 ns            2.2 mV
+    ====================================================  ========  ========  ============
+
+    The drawn rows come from ``signoff sim signoff/cmp_t140.toml decision
+    --corner ss_cold,ss_hot,tt,ff_cold -j 4`` on each commit. The last two
+    rows added the devices to the extracted netlist of the deck that signoff
+    wrote for 4ec0080 at ss_cold and ran it by hand with ngspice. A wider
+    reset recharges DP and DN fully and cuts the prior spread, but its drain
+    and its coupling to CLK slow the discharge. Widening the latch and the
+    tail helped much less once drawn than the same widths did as edits of
+    the extracted netlist (0.77 ns), since the drawn drains and wiring added
+    about 1 fF to OUTP and OUTN and 0.7 fF to XP and XN. The 56-unit tail
+    also raised the built-in thresholds at code 16 by 5 to 20 mV (173 mV at
+    ss_hot, where the search then ended at codes 4 to 10 over four samples),
+    so every pair would need new ratios, and it raised the kickback to
+    3.03 mV and took the signed residual mean at ss_cold to -2.3 mV over four
+    samples. Holding TAIL at VSS during reset gave the fastest decision, but
+    the pair then conducts from the reset devices of DP and DN through the
+    whole reset phase, which leaves DP and DN 80 to 100 mV low and costs a
+    static current in fifteen comparators, so it was dropped. None of these
+    went into the product. A fix at the cause needs a TAIL node that is set
+    during reset without a static path, or a latch with more gain near
+    mid-rail at the slow corner, and either is a change of topology that
+    goes through the design review first.
+
 Quick testbench search pinned at ff_hot_low
     The code 31 threshold of cmp_t140 reached 260 mV, above its 248 mV
     window. The window now starts at 140 mV, a whole number of resolutions
