@@ -1,21 +1,17 @@
 * Albrix decision time and kickback of cmp_t140 at its own threshold, both priors
 
-.include benches/cmp_fixture.spice
+.include benches/cmp_fixture_t140.spice
 .csparam vsup={vdd}
+
+* two more stand-in tails, for fifteen on VBN with copies a and b
+XL12 clk vbn vdd 0 tail_load
+XL13 clk vbn vdd 0 tail_load
 
 .control
 let half = vsup/2
-let lo = vector(4)*0
-let hi = vector(4)*0
-let dec = vector(4)*0
-let lo[0] = 0
-let hi[0] = 0.32
-let lo[1] = 0
-let hi[1] = 0.32
-let lo[2] = -0.16
-let hi[2] = 0.16
-let lo[3] = -0.16
-let hi[3] = 0.16
+let lo = vector(2)*0
+let hi = vector(2)*0 + 0.32
+let dec = vector(2)*0
 
 * threshold at code 16 after each prior, to 0.08 mV
 let step = 0
@@ -29,24 +25,14 @@ while step lt 12
   let xn = -mid[1]/2
   alter vtpb = $&xp
   alter vtnb = $&xn
-  let xp = mid[2]/2
-  let xn = -mid[2]/2
-  alter vtpc = $&xp
-  alter vtnc = $&xn
-  let xp = mid[3]/2
-  let xn = -mid[3]/2
-  alter vtpd = $&xp
-  alter vtnd = $&xn
-  save deca decb decc decd
+  save deca decb
   tran 5p 4.35n
   let last = length(time) - 1
   let dec[0] = deca[last]
   let dec[1] = decb[last]
-  let dec[2] = decc[last]
-  let dec[3] = decd[last]
   destroy all
   let k = 0
-  while k lt 4
+  while k lt 2
     if dec[k] gt half
       let hi[k] = mid[k]
     else
@@ -77,14 +63,6 @@ foreach sign 1 -1
   let xn = -test[1]/2
   alter vtpb = $&xp
   alter vtnb = $&xn
-  let xp = test[2]/2
-  let xn = -test[2]/2
-  alter vtpc = $&xp
-  alter vtnc = $&xn
-  let xp = test[3]/2
-  let xn = -test[3]/2
-  alter vtpd = $&xp
-  alter vtnd = $&xn
   save clk deca decb inpa inna inpb innb xa.outp xa.outn xb.outp xb.outn
   tran 2p 4.35n
   wrdata edge_{$sign}.txt v(clk) v(xa.outp) v(xa.outn) v(xb.outp) v(xb.outn) v(deca) v(decb)

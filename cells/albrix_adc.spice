@@ -5,6 +5,10 @@
 + TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 TRIM4_0 TRIM4_1 TRIM4_2 TRIM4_3 TRIM4_4 TRIM5_0 TRIM5_1 TRIM5_2 TRIM5_3 TRIM5_4 TRIM6_0 TRIM6_1 TRIM6_2 TRIM6_3 TRIM6_4 TRIM7_0 TRIM7_1 TRIM7_2 TRIM7_3 TRIM7_4 TRIM8_0 TRIM8_1 TRIM8_2 TRIM8_3 TRIM8_4 TRIM9_0 TRIM9_1 TRIM9_2 TRIM9_3 TRIM9_4 TRIM10_0 TRIM10_1 TRIM10_2 TRIM10_3 TRIM10_4 TRIM11_0 TRIM11_1 TRIM11_2 TRIM11_3 TRIM11_4 TRIM12_0 TRIM12_1 TRIM12_2 TRIM12_3 TRIM12_4 TRIM13_0 TRIM13_1 TRIM13_2 TRIM13_3 TRIM13_4 TRIM14_0 TRIM14_1 TRIM14_2 TRIM14_3 TRIM14_4
 + DEC0 DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 DEC9 DEC10 DEC11 DEC12 DEC13 DEC14
 + CLKD VDD VSS
+*.PININFO INP:I INN:I REFP:I REFN:I IBIAS:I CLK:I CALEN:I LADEN:I
+*.PININFO TRIM0_0:I TRIM0_1:I TRIM0_2:I TRIM0_3:I TRIM0_4:I TRIM1_0:I TRIM1_1:I TRIM1_2:I TRIM1_3:I TRIM1_4:I TRIM2_0:I TRIM2_1:I TRIM2_2:I TRIM2_3:I TRIM2_4:I TRIM3_0:I TRIM3_1:I TRIM3_2:I TRIM3_3:I TRIM3_4:I TRIM4_0:I TRIM4_1:I TRIM4_2:I TRIM4_3:I TRIM4_4:I TRIM5_0:I TRIM5_1:I TRIM5_2:I TRIM5_3:I TRIM5_4:I TRIM6_0:I TRIM6_1:I TRIM6_2:I TRIM6_3:I TRIM6_4:I TRIM7_0:I TRIM7_1:I TRIM7_2:I TRIM7_3:I TRIM7_4:I TRIM8_0:I TRIM8_1:I TRIM8_2:I TRIM8_3:I TRIM8_4:I TRIM9_0:I TRIM9_1:I TRIM9_2:I TRIM9_3:I TRIM9_4:I TRIM10_0:I TRIM10_1:I TRIM10_2:I TRIM10_3:I TRIM10_4:I TRIM11_0:I TRIM11_1:I TRIM11_2:I TRIM11_3:I TRIM11_4:I TRIM12_0:I TRIM12_1:I TRIM12_2:I TRIM12_3:I TRIM12_4:I TRIM13_0:I TRIM13_1:I TRIM13_2:I TRIM13_3:I TRIM13_4:I TRIM14_0:I TRIM14_1:I TRIM14_2:I TRIM14_3:I TRIM14_4:I
+*.PININFO DEC0:O DEC1:O DEC2:O DEC3:O DEC4:O DEC5:O DEC6:O DEC7:O DEC8:O DEC9:O DEC10:O DEC11:O DEC12:O DEC13:O DEC14:O
+*.PININFO CLKD:O VDD:B VSS:B
 
 * shared blocks
 XLAD REFP REFN LADEN TAP_N7 TAP_N6 TAP_N5 TAP_N4 TAP_N3 TAP_N2 TAP_N1 TAP_0 TAP_P1 TAP_P2 TAP_P3 TAP_P4 TAP_P5 TAP_P6 TAP_P7 VDD VSS cal_ladder

@@ -2,6 +2,7 @@
 .include comparator_core.spice
 
 .subckt cmp_t000 INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC VDD VSS
+*.PININFO INP:I INN:I CALP:I CALN:I CALEN:I CLK:I VBN:I TRIM0:I TRIM1:I TRIM2:I TRIM3:I TRIM4:I DEC:O VDD:B VSS:B
 XCORE INP INN CALP CALN CALEN CLK VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DEC
 + GP GN DP DN TAIL XP XN OUTP OUTN VDD VSS comparator_core tail=32
 XWIRE GP GN DP DN TAIL XP XN OUTP OUTN DEC VSS comparator_wires
@@ -9,8 +10,8 @@ XWIRE GP GN DP DN TAIL XP XN OUTP OUTN DEC VSS comparator_wires
 * input pair
 * 2.6 um a side gives DP and DN the fixed load of the unequal cells, so the
 * trim step matches cmp_t140's.
-XMP DP GP TAIL VSS sg13_lv_nmos w=2.6u l=0.2u ng=3 as=0
-XMN DN GN TAIL VSS sg13_lv_nmos w=2.6u l=0.2u ng=3 as=0
+XMP DP GP TAIL VSS sg13_lv_nmos w=2.6u l=0.2u ng=3
+XMN DN GN TAIL VSS sg13_lv_nmos w=2.6u l=0.2u ng=3
 
 * neutralisation
 * Each gate also sees the other side's drain through an off MOS capacitor of
@@ -18,6 +19,6 @@ XMN DN GN TAIL VSS sg13_lv_nmos w=2.6u l=0.2u ng=3 as=0
 * overlaps equal the other device's one. GP and GN then couple alike to DP and
 * DN, so when the drains fall together at evaluation (hardest where the other
 * comparators decide far from threshold) the gates are not kicked apart.
-XXP DN GP DN VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 as=0 $ half of XMN: GP sees DN as GN does
-XXN DP GN DP VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 as=0 $ half of XMP: GN sees DP as GP does
+XXP DN GP DN VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 $ half of XMN: GP sees DN as GN does
+XXN DP GN DP VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 $ half of XMP: GN sees DP as GP does
 .ends cmp_t000

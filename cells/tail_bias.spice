@@ -1,9 +1,10 @@
 * tail_bias: 10 uA unit mirror with a large VBN decoupling capacitor
 
 .subckt tail_bias IBIAS VBN VDD VSS
+*.PININFO IBIAS:I VBN:O VDD:B VSS:B
 
 * unit diode, matches one finger of the comparator tails (w=1u l=0.5u)
-XM1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0
+XM1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XW1 IBIAS VSS cparasitic c=5f
 
 * about 1 kohm, so the tail kick stays off the IBIAS pin
@@ -16,7 +17,7 @@ XR1 IBIAS VBN VSS rppd w=1u l=3.7u
 * sits near 0.45 V, already in inversion at every corner, and is referenced to
 * VSS like the tails.
 * Fingers are kept at l=1u so the channel charges in a small part of the edge.
-XC1 VSS VBN VSS VSS sg13_lv_nmos w=10000u l=1u ng=1000 as=0
+XC1 VSS VBN VSS VSS sg13_lv_nmos w=10000u l=1u ng=1000
 
 * VBN route along the comparator row
 XW2 VBN VSS cparasitic c=30f

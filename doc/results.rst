@@ -1,6 +1,12 @@
-.. Typed out by doc/results_table.py from the table of a signoff run; do not edit.
+.. Typed out by doc/results_table.py from the tables of a signoff run; do not edit.
 
-From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix.toml), with cmp_t140 extracted.
+Results
+=======
+
+From the clean-clone CI run of f43939d (bash .ci/run), with cmp_t140 extracted.
+
+albrix
+------
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +26,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - tt
      - 16
      - 16
-     - met on the schematic
+     - met
    * - Code reversals on a rising full-scale ramp after calibration
      - at most 0
      - 0
@@ -28,7 +34,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - tt
      - 0
      - 0
-     - met on the schematic
+     - met
    * - ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s
      - at least 3.5
      - 4.0284
@@ -36,7 +42,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - tt
      - 4.0284
      - 4.0284
-     - met on the schematic
+     - met
    * - Supply power at 500 MS/s with the ladder off
      - at most 4
      - 1.7116
@@ -44,7 +50,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - tt
      - 1.7116
      - 1.7116
-     - met on the schematic
+     - met
    * - Largest gap between model and transistor transition levels
      - at most 3
      - 
@@ -68,7 +74,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - ss_cold
      - 2.25
      - 4.1875
-     - missed on the schematic
+     - missed
    * - Largest threshold step between adjacent trim codes
      - at most 6
      - 4.6875
@@ -76,7 +82,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - ff_cold
      - 2.8125
      - 4.6875
-     - met on the schematic
+     - met
    * - Threshold shift from the mid code to the lowest code
      - at least 45
      - 40.438
@@ -84,7 +90,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - ss_cold
      - 40.438
      - 68.562
-     - missed on the schematic
+     - missed
    * - Threshold shift from the mid code to the highest code
      - at least 45
      - 36.188
@@ -92,7 +98,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - ss_cold
      - 36.188
      - 64.312
-     - missed on the schematic
+     - missed
    * - Clock edge to half-supply output split at 2 mV overdrive
      - at most 0.8
      - 0.9357
@@ -100,7 +106,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - ss_cold
      - 0.481
      - 0.9357
-     - missed on the schematic
+     - missed
    * - Differential kickback at the comparator input through 200 ohm
      - at most 4
      - 2.3974
@@ -108,7 +114,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - ff_cold
      - 1.9217
      - 2.3974
-     - met on the schematic
+     - met
    * - Worst residual threshold error after the search, either prior code
      - at most 5
      - 
@@ -180,7 +186,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - tt
      - 0
      - 0
-     - met on the schematic
+     - met
    * - Largest distance of a ramp transition from its nominal level after calibration
      - at most 6
      - 4.25
@@ -188,7 +194,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - tt
      - 1.75
      - 4.25
-     - met on the schematic
+     - met
    * - Earliest DEC change after the logic's clock, after full-scale steps
      - at least 0.1
      - 0.2143
@@ -196,7 +202,7 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - ff_cold
      - 0.2143
      - 0.2671
-     - met on the schematic
+     - met
    * - Latest DEC change after the logic's clock, on the ramp
      - at most 1
      - 0.9785
@@ -204,4 +210,27 @@ From the clean-clone CI run of f43939d (bash .ci/run, signoff run signoff/albrix
      - ss_cold
      - 0.5115
      - 0.9785
-     - met on the schematic
+     - met
+
+cmp_t140
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Clock edge to half-supply output split at 2 mV overdrive, extracted layout
+     - at most 0.8
+     - 0.9366
+     - ns
+     - ss_cold
+     - 0.4814
+     - 0.9366
+     - missed

@@ -309,6 +309,18 @@ def driver_stick(bit, supply, finger_w, count):
     return columns, [trim] * count + [tb] * count
 
 
+def buffer_row(row, supply, mux, widths, driver_gates):
+    """One side of the input mux, the second output inverters, the DEC drivers and keepers, the mode buffer."""
+    pair_of(0.2, row, *mux, widths["mux"], LMIN)
+    x = 0.2 + width_of(["G"] * 8, widths["mux"], LMIN) + 0.4
+    x += pair_of(x, row, [supply, "OPA"], ["OPB"], widths["second"], LMIN) + 0.4
+    row.stick(x, ["DEC", supply, "DECB"], driver_gates, widths["drivers"], LMIN)
+    mode = width_of(["G"] * 2, widths["mode"], LMIN)
+    row.stick(-x - mode, ["CALENB", supply, "CALENA"], ["CALEN", "CALENB"], widths["mode"], LMIN)
+    x += width_of(["G"] * 2, widths["drivers"], LMIN) + 0.4
+    row.stick(x, ["DEC", supply, "DECB"], ["DECB", "DEC"], 0.3, 0.5)
+
+
 def levels(base, names, pitch=0.5):
     """Tracks of a channel, 0.5 um apart from base upwards: [(y, nets)]."""
     return [(base + pitch * k, nets) for k, nets in enumerate(names)]
@@ -452,26 +464,16 @@ def build():
 
     # input mux, mode and output buffers, set-reset latch: NMOS under PMOS
     ln = Row("n", top("F") + 0.6, +1, "F", "G", "VSS")
-    pair_of(0.2, ln, ["INN", "GN", "CALN", "GN", "INN"], ["CALENB", "CALENA", "CALENA", "CALENB"], 1.0, LMIN)
-    x = 0.2 + width_of(["G"] * 8, 1.0, LMIN) + 0.4
-    x += pair_of(x, ln, ["VSS", "OPA"], ["OPB"], 0.5, LMIN) + 0.4
-    ln.stick(x, ["DEC", "VSS", "DECB"], ["OPB", "ONB"], 0.8, LMIN)
-    ln.stick(-x - width_of(["G"] * 2, 0.3, LMIN), ["CALENB", "VSS", "CALENA"], ["CALEN", "CALENB"], 0.3, LMIN)
-    x += width_of(["G"] * 2, 0.8, LMIN) + 0.4
-    ln.stick(x, ["DEC", "VSS", "DECB"], ["DECB", "DEC"], 0.3, 0.5)
+    buffer_row(ln, "VSS", (["INN", "GN", "CALN", "GN", "INN"], ["CALENB", "CALENA", "CALENA", "CALENB"]),
+               {"mux": 1.0, "second": 0.5, "drivers": 0.8, "mode": 0.3}, ["OPB", "ONB"])
     rows.append(ln)
     channels["G"] = levels(ln.edge + ln.reach + 0.8, [["CALEN", "DEC"], ["ONB"],
                                                       ["CALENB", "OPB"], ["ONA"], ["CALENA", "OPA", "DECB"]], pitch=0.8)
     lp_reach = 1.6
     lp = Row("p", top("G") + 0.8 + lp_reach, -1, "G", "H", "VDD")
-    pair_of(0.2, lp, ["INN", "GN", "INN", "GN", "CALN", "GN", "CALN", "GN", "INN"],
-            ["CALENA"] * 3 + ["CALENB"] * 4 + ["CALENA"], 1.0, LMIN)
-    x = 0.2 + width_of(["G"] * 8, 1.0, LMIN) + 0.4
-    x += pair_of(x, lp, ["VDD", "OPA"], ["OPB"], 0.3, LMIN) + 0.4
-    lp.stick(x, ["DEC", "VDD", "DECB"], ["ONA", "OPA"], 1.6, LMIN)
-    lp.stick(-x - width_of(["G"] * 2, 0.6, LMIN), ["CALENB", "VDD", "CALENA"], ["CALEN", "CALENB"], 0.6, LMIN)
-    x += width_of(["G"] * 2, 1.6, LMIN) + 0.4
-    lp.stick(x, ["DEC", "VDD", "DECB"], ["DECB", "DEC"], 0.3, 0.5)
+    buffer_row(lp, "VDD", (["INN", "GN", "INN", "GN", "CALN", "GN", "CALN", "GN", "INN"],
+                           ["CALENA"] * 3 + ["CALENB"] * 4 + ["CALENA"]),
+               {"mux": 1.0, "second": 0.3, "drivers": 1.6, "mode": 0.6}, ["ONA", "OPA"])
     rows.append(lp)
     channels["H"] = levels(lp.edge + 0.6, [["INP", "INN", "ONA", "DEC"], ["GP", "GN", "DECB"],
                                            ["CALP", "CALN", "OPA"], ["CALENB"], ["CALENA"], ["TAILB"]], pitch=0.8)

@@ -242,8 +242,8 @@ def varactor_body(corner, root):
     # gate capacitance from the imaginary part of the gate current at 1 MHz, one AC run a gate voltage
     lines = [
         "VGL gl 0 dc 0 ac 1", "VGH gh 0 dc 0 ac 1", "VSH sh 0 {vdd}",
-        "XVL 0 gl 0 0 sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0",
-        "XVH sh gh sh 0 sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0",
+        "XVL 0 gl 0 0 sg13_lv_nmos w=0.3u l=0.25u ng=1",
+        "XVH sh gh sh 0 sg13_lv_nmos w=0.3u l=0.25u ng=1",
         ".control",
         f"let gate = vector({count})*{VARACTOR_STEP:g}", f"let low = vector({count})*0", f"let high = vector({count})*0",
         "let k = 0",
@@ -273,10 +273,10 @@ def inverter_body(corner, root):
         wp, wn = INVERTER_SIZES[size]
         a, y = f"a{number}", f"y{number}"
         lines += [
-            f"XDP{number} {a} in vdd vdd sg13_lv_pmos w={wp:g}u l=0.13u ng=1 as=0",
-            f"XDN{number} {a} in 0 0 sg13_lv_nmos w={wn:g}u l=0.13u ng=1 as=0",
-            f"XUP{number} {y} {a} vdd vdd sg13_lv_pmos w={wp:g}u l=0.13u ng=1 as=0",
-            f"XUN{number} {y} {a} 0 0 sg13_lv_nmos w={wn:g}u l=0.13u ng=1 as=0",
+            f"XDP{number} {a} in vdd vdd sg13_lv_pmos w={wp:g}u l=0.13u ng=1",
+            f"XDN{number} {a} in 0 0 sg13_lv_nmos w={wn:g}u l=0.13u ng=1",
+            f"XUP{number} {y} {a} vdd vdd sg13_lv_pmos w={wp:g}u l=0.13u ng=1",
+            f"XUN{number} {y} {a} 0 0 sg13_lv_nmos w={wn:g}u l=0.13u ng=1",
             f"XCL{number} {y} 0 cparasitic c={load}f",
         ]
         half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
@@ -298,10 +298,10 @@ def latch_body(corner, root):
     for index, load in enumerate(LATCH_LOADS_FF):
         p, n = f"p{index}", f"n{index}"
         lines += [
-            f"XLNP{index} {n} {p} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0",
-            f"XLNN{index} {p} {n} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0",
-            f"XLPP{index} {n} {p} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0",
-            f"XLPN{index} {p} {n} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0",
+            f"XLNP{index} {n} {p} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
+            f"XLNN{index} {p} {n} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
+            f"XLPP{index} {n} {p} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+            f"XLPN{index} {p} {n} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
         ]
         if load:
             lines += [f"XCP{index} {p} 0 cparasitic c={load}f", f"XCN{index} {n} 0 cparasitic c={load}f"]

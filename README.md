@@ -17,25 +17,39 @@ Albrix is a 4-bit, 500 MS/s flash ADC on IHP SG13G2, designed at transistor leve
 
 The figures below are from the clean-clone run of `bash .ci/run` on commit f43939d on 2026-12-24. Its converter configuration ended SIGNOFF OPEN: every row it misses is in the pending list. The same figures came out of an earlier run of 934d32b, which has the same circuits and benches. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
 
-| Row (specification limit) | Worst | Where | Netlist | Bench |
-|---|---|---|---|---|
-| Trim step, smallest (at least 3 mV) | 2.25 mV, unmet | ss_cold | extracted cmp_t140 | trim |
-| Trim step, largest (at most 6 mV) | 4.69 mV | ff_cold | extracted cmp_t140 | trim |
-| Trim range down from code 16 (at least 45 mV) | 40.4 mV, unmet | ss_cold | extracted cmp_t140 | trim |
-| Trim range up from code 16 (at least 45 mV) | 36.2 mV, unmet | ss_cold | extracted cmp_t140 | trim |
-| Residual after the search, 40 mismatch samples (at most 5 mV) | 6.63 mV, unmet; 7 of 40 samples gave no figure at each slow corner | ss_cold | extracted cmp_t140 | residual |
-| Mean signed residual over the 40 samples (within 1 mV, own row) | not measured (samples without a figure); -0.83 mV over the other 33 at ss_cold, +0.41 mV at ss_hot | ss_cold, ss_hot | extracted cmp_t140 | residual |
-| Decision time at 2 mV overdrive (at most 0.8 ns) | 0.936 ns, unmet | ss_cold | extracted cmp_t140 | decision |
-| Differential kickback through 200 ohm (at most 4 mV) | 2.40 mV | ff_cold | extracted cmp_t140 | kickback |
-| Codes on a full-scale ramp (at least 16) | 16 at every corner | | extracted cmp_t140 | ramp |
-| Code reversals on the ramp (at most 0) | 0 at every corner | | extracted cmp_t140 | ramp |
-| Worst transition error on the ramp (at most 6 mV, own row) | 4.25 mV | ss_cold, ss_hot, tt | extracted cmp_t140 | ramp |
-| DEC after the logic's clock, earliest (at least 0.1 ns, own row) | 0.214 ns | ff_cold | extracted cmp_t140 | ramp |
-| DEC after the logic's clock, latest (at most 1.0 ns, own row) | 0.979 ns | ss_cold | extracted cmp_t140 | ramp |
-| CAL_SAT after the sine run's search (0, own row) | 0 | tt | extracted cmp_t140 | sine |
-| ENOB, 128 samples of 238.28125 MHz at tt (at least 3.5 bit) | 4.028 bit | tt | extracted cmp_t140 | sine |
-| Power with the ladder off at tt (at most 4 mW) | 1.712 mW | tt | extracted cmp_t140 | sine |
-| Decision time of the drawn cell alone (at most 0.8 ns) | 0.937 ns, unmet (0.812 ns at ss_hot) | ss_cold | extracted cmp_t140 | signoff/cmp_t140.toml, decision |
+<!-- results table, typed out by doc/results_table.py -->
+
+| Row | Limit | Worst | Where | Status | Configuration |
+|---|---|---|---|---|---|
+| Output codes seen on a full-scale ramp after calibration | at least 16 | 16 | tt | met | albrix |
+| Code reversals on a rising full-scale ramp after calibration | at most 0 | 0 | tt | met | albrix |
+| ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s | at least 3.5 bit | 4.0284 bit | tt | met | albrix |
+| Supply power at 500 MS/s with the ladder off | at most 4 mW | 1.7116 mW | tt | met | albrix |
+| Largest gap between model and transistor transition levels | at most 3 mV |  |  | not measured | albrix |
+| Model ENOB at Nyquist after calibration | at least 3.75 bit |  |  | not measured (stretch) | albrix |
+| Smallest threshold step between adjacent trim codes | at least 3 mV | 2.25 mV | ss_cold | missed | albrix |
+| Largest threshold step between adjacent trim codes | at most 6 mV | 4.6875 mV | ff_cold | met | albrix |
+| Threshold shift from the mid code to the lowest code | at least 45 mV | 40.438 mV | ss_cold | missed | albrix |
+| Threshold shift from the mid code to the highest code | at least 45 mV | 36.188 mV | ss_cold | missed | albrix |
+| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.9357 ns | ss_cold | missed | albrix |
+| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 2.3974 mV | ff_cold | met | albrix |
+| Worst residual threshold error after the search, either prior code | at most 5 mV |  |  | not measured | albrix |
+| Failures of the self-checking logic bench around the model | at most 0 |  |  | not measured | albrix |
+| Unknown output bits after reset in Icarus | at most 0 |  |  | not measured | albrix |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns |  |  | not measured | albrix |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns |  |  | not measured | albrix |
+| Routing and antenna violations of the routed logic | at most 0 |  |  | not measured | albrix |
+| On-chip variation derate applied to the flow's timing | at least 5 % |  |  | not measured | albrix |
+| Mean residual after the search, both priors averaged, with its sign | at least -1, at most 1 mV |  |  | not measured | albrix |
+| CAL_SAT after the start-up search of the sine run | at most 0 | 0 | tt | met | albrix |
+| Largest distance of a ramp transition from its nominal level after calibration | at most 6 mV | 4.25 mV | tt | met | albrix |
+| Earliest DEC change after the logic's clock, after full-scale steps | at least 0.1 ns | 0.2143 ns | ff_cold | met | albrix |
+| Latest DEC change after the logic's clock, on the ramp | at most 1 ns | 0.9785 ns | ss_cold | met | albrix |
+| Clock edge to half-supply output split at 2 mV overdrive, extracted layout | at most 0.8 ns | 0.9366 ns | ss_cold | missed | cmp_t140 |
+
+<!-- end of results table -->
+
+The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual row has no worst figure because 7 of its 40 samples at each slow corner gave none (a decision was still between logic levels at the next evaluation). Over the samples that gave one, the residual reached 6.63 mV at ss_cold, and the signed mean was -0.83 mV at ss_cold and +0.41 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt, and the power row is measured with the ladder off.
 
 On the schematic alone the trim rows hold at the four corners (3.03 mV smallest step at ss_cold, 5.91 mV largest at ff_cold, `signoff sim signoff/albrix.toml trim --corner ss_cold,ff_cold` on 7f6a0d0) and the decision time at ss_cold is 0.695 ns (on 976cdd4). The drawn cell's DP and DN wiring and its incomplete reset of DP and DN at the slow corners are what the unmet rows share (doc/notes/cmp_t140_layout.rst, design review W4). The ramp prints every transition level, and the levels of this run lie within 4.25 mV of nominal at every corner, against 10.3 mV at tt and 12.4 mV at ff_cold before the neutralised input pair (design review V2). The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
