@@ -41,11 +41,17 @@ layout-png: build/layout/cmp_t140.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
 	  -rd gds=build/layout/cmp_t140.gds -rd png=doc/cmp_t140_layout.png -r layout/cmp_t140_png.py
 
-# the run times are printed whether or not the runs passed
+# The drawn cell's configuration runs on two cores beside the converter's,
+# whose planted fault leaves most cores idle, and its output follows.
+# The run times are printed whether or not the runs passed.
 signoff: rtl layout
+	mkdir -p build/logs; \
+	( signoff run signoff/cmp_t140.toml -j 2 > build/logs/signoff_cmp_t140.log 2>&1; \
+	  echo $$? > build/logs/signoff_cmp_t140.status ) & \
 	status=0; signoff run signoff/albrix.toml || status=$$?; \
 	$(PYTHON) benches/run_times.py build/signoff/albrix; \
-	signoff run signoff/cmp_t140.toml || status=$$?; \
+	wait; cat build/logs/signoff_cmp_t140.log; \
+	[ "$$(cat build/logs/signoff_cmp_t140.status)" = 0 ] || status=1; \
 	$(PYTHON) benches/run_times.py build/signoff/cmp_t140; exit $$status
 
 # sizing tables from the kit at the four corners, run by hand and not in CI
