@@ -114,6 +114,11 @@ calen_share_max    0.5297     0.5423
 
 No search left its predicted window. Each of the 132 thresholds lies within 0.063 mV of the run before, the CALEN thresholds within 0.039 mV, so each figure moves by less than the new resolution. The CALEN share is a ratio over one step of about 4.4 mV, which is why it moves by up to 0.013. A run is 111 search transients and one for VBN, against 236 and one before.
 
+Block benches and the drawn cell
+--------------------------------
+
+The decision and kickback benches now share one deck with the drawn cell's configuration (benches/cmp_edge.sp). It holds the two cmp_t140 copies and two more stand-in tails in place of the two cmp_t000 copies that were searched there without being reported. At tt a run took 84 s instead of 105 s (``signoff sim signoff/albrix.toml decision kickback --corner tt -j 2`` on e117828 against ``decision`` alone on a947db5, both with other jobs on the machine), with the same decision time (0.6069 against 0.6067 ns) and kickback (2.396 against 2.387 mV). ``make signoff`` also starts the drawn cell's configuration on two cores beside the converter's, whose planted fault runs one sine simulation on one core for about nine minutes at the end. Neither change has been timed in a whole CI run yet.
+
 Open
 ----
 
