@@ -4,7 +4,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 
-.PHONY: all test unit generated rtl layout layout-png signoff sine pending tables crossings clean
+.PHONY: all test unit generated rtl layout layout-png signoff sine pending tables crossings flow flow-bench clean
 
 all: rtl
 
@@ -40,6 +40,14 @@ build/layout/cmp_t140.gds: layout/cmp_t140.py
 layout-png: build/layout/cmp_t140.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
 	  -rd gds=build/layout/cmp_t140.gds -rd png=doc/cmp_t140_layout.png -r layout/cmp_t140_png.py
+
+# albrix_logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh build/flow
+
+# the flow bench alone: slack, violations, derate and the logic's power
+flow-bench:
+	signoff sim signoff/albrix.toml flow --out build/signoff/flow
 
 # the run times are printed whether or not the runs passed
 signoff: rtl layout

@@ -26,5 +26,13 @@ $(BENCH_BUILD)/residual_search_tb.vvp: tests/rtl/residual_search_tb.sv benches/r
 	@mkdir -p $(@D)
 	$(IVERILOG) -s residual_search_tb -o $@ benches/residual_window.sv benches/residual_search.sv $<
 
-bench-test: $(BENCH_BUILD)/residual_search_tb.vvp
-	vvp -n $<
+bench-test: $(BENCH_BUILD)/residual_search_tb.vvp $(BENCH_BUILD)/flow_activity.vvp
+	vvp -n $(BENCH_BUILD)/residual_search_tb.vvp
+	vvp -n $(BENCH_BUILD)/flow_activity.vvp +vcd=$(BENCH_BUILD)/flow_activity.vcd
+
+# the flow bench's activity record, run here on the RTL
+$(BENCH_BUILD)/flow_activity.vvp: benches/flow_activity.sv $(RTL_SOURCES) | rtl-check-pdk
+	@mkdir -p $(@D)
+	$(IVERILOG) -s flow_activity -o $@ $< $(RTL_SOURCES) $(RTL_CELL_MODELS) 2> $@.log \
+	  || { cat $@.log; rm -f $@; exit 1; }
+	@$(RTL_FILTER) $@.log || true
