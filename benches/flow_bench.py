@@ -41,7 +41,7 @@ def corner_slacks(text):
             sys.exit(1)
         slacks[corner] = {}
         for check, table in zip(("max", "min"), tables):
-            values = [float(value) for value in re.findall(r"^\S+\s+(-?\d+\.\d+)$", table, re.MULTILINE)]
+            values = [float(value) for value in re.findall(r"^[^=\n]+?\s+(-?\d+\.\d+)$", table, re.MULTILINE)]
             slacks[corner][check] = min(values)
     return slacks
 

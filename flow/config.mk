@@ -21,8 +21,8 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.70
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl

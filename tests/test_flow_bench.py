@@ -22,3 +22,8 @@ def test_figures_from_the_timing_log():
     text = (CASES / "flow_timing.log").read_text()
     assert flow_bench.figure(text, "setup_slack_ns") == -0.139
     assert flow_bench.figure(text, "antenna_violations") == 0
+
+
+def test_slack_tables_with_a_bounded_reset():
+    slacks = flow_bench.corner_slacks((CASES / "flow_timing_bounded.log").read_text())
+    assert slacks == {"slow": {"max": -0.067, "min": 0.252}, "fast": {"max": 0.599, "min": 0.077}}
