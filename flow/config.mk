@@ -6,10 +6,9 @@ export DESIGN_NAME = albrix_logic
 export DESIGN_NICKNAME = albrix_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+# every RTL file but the d_cosim wrapper
+export VERILOG_FILES = $(filter-out %/albrix_cosim.sv,$(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
-# the d_cosim wrapper is never part of the chip
-export VERILOG_FILES := $(filter-out %/albrix_cosim.sv,$(VERILOG_FILES))
 export SDC_FILE = $(FLOW_DIR)albrix_logic.sdc
 export ALBRIX_SDC = $(SDC_FILE)
 
