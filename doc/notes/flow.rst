@@ -45,7 +45,7 @@ The VCD must come from the netlist rather than the RTL. The flow flattens the de
 Results
 -------
 
-The figures below come from ``signoff sim signoff/albrix.toml flow --out build/signoff/flow_final`` on commit b6c3f43, with two cores.
+The figures below come from ``signoff sim signoff/albrix.toml flow --out build/signoff/flow_final`` on commit b6c3f43, with two cores. The same command on d3be8c2, whose flow files differ only in layout (run folder build/signoff/flow_last), gave the same figures and the same databases.
 
 ==========================================  ==============  ===================  =================
 Figure                                      Value           Row                  Verdict
@@ -89,4 +89,3 @@ Notes
 
 - The whole flow takes about four minutes on two cores, most of it in detailed routing.
 - The flow extracts with the platform's single set of RCX rules for both corners. It has no separate maximum and minimum RC.
-- Two runs of the final configuration gave the same databases (the stage checksums in the flow logs agree).
