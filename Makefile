@@ -4,7 +4,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 
-.PHONY: all test unit generated rtl layout layout-png signoff sine pending tables crossings clean
+.PHONY: all test unit generated rtl layout layout-png signoff sine model pending tables crossings clean
 
 all: rtl
 
@@ -29,6 +29,10 @@ generated:
 # main job: typical-corner conversion, prints ENOB and power
 sine: rtl
 	signoff sim signoff/albrix.toml sine --corner tt
+
+# model figures at typical from the model bench's block runs
+model: layout
+	signoff sim signoff/albrix.toml model --corner tt -j 1 --out build/signoff/model_tt
 
 # drawn comparator
 layout: build/layout/cmp_t140.gds

@@ -21,10 +21,13 @@ GROUP = 15
 BIT_CODES = (17, 18, 20, 24, 0)
 
 # Codes 16 and 0 are searched over 128 mV to 0.125 mV. The rest are searched
-# about a prediction from those two, to 0.125 mV (4 mV half-windows) or
-# 0.25 mV (8 mV, for the prior, the top bit, the ladder and the shared input).
+# about a prediction from those two, to 0.125 mV in 4 mV half-windows, or to
+# 0.25 mV in 8 mV (prior 1, bit 3) and 16 mV (on the ladder, on the shared
+# input) half-windows. At tt the ladder copies trip 6 to 7 mV past the tap
+# pair, more than the design review's estimate of the tap kick.
 COARSE_HALVINGS = 10
 FINE_HALVINGS = 6
+WIDE_HALVINGS = 7
 
 
 class BenchError(Exception):
@@ -42,6 +45,7 @@ class Copy:
     kind: str = "fixture"     # fixture, ladder (on real taps with its partner) or shared (with fourteen others)
     centre_mv: float = 0.0
     half_mv: float = 40.0
+    halvings: int = 6
 
 
 def cell(size):
@@ -243,10 +247,11 @@ def partition(copies):
     return parts
 
 
-def run_stage(name, copies, halvings, run_dir, timing=False):
+def run_stage(name, copies, run_dir, timing=False):
     values, taps, delays = [None] * len(copies), {}, {}
     for number, part in enumerate(partition(copies)):
         subset = [copies[k] for k in part]
+        halvings = max(c.halvings for c in subset)
         part_values, part_taps, part_delays = run_deck(f"{name}{number}", subset, halvings, run_dir, timing)
         for local, k in enumerate(part):
             values[k] = part_values[local]
@@ -327,8 +332,10 @@ def rppd_noise_ratio(run_dir):
 def coarse_copies():
     copies = []
     for size in range(SIZES):
-        copies.append(Copy(f"{cell(size)}_16", size, centre_mv=20 * size + 2, half_mv=64))
-        copies.append(Copy(f"{cell(size)}_0", size, code=0, centre_mv=20 * size - 64, half_mv=64))
+        copies.append(Copy(f"{cell(size)}_16", size, centre_mv=20 * size + 2, half_mv=64,
+                           halvings=COARSE_HALVINGS))
+        copies.append(Copy(f"{cell(size)}_0", size, code=0, centre_mv=20 * size - 64, half_mv=64,
+                           halvings=COARSE_HALVINGS))
     return copies
 
 
@@ -343,8 +350,9 @@ def fine_copies(coarse):
             copies.append(Copy(f"{cell(size)}_{code}", size, code=code, centre_mv=at16 + step * 2 ** bit,
                                half_mv=4 if bit < 3 else 8))
         copies.append(Copy(f"{cell(size)}_ladder", size, calen=1, kind="ladder",
-                           centre_mv=at16 - step / 2 - 20 * size, half_mv=8))
-    copies.append(Copy("cmp_t140_shared", 7, kind="shared", centre_mv=coarse[14], half_mv=8))
+                           centre_mv=at16 - step / 2 - 20 * size, half_mv=16, halvings=WIDE_HALVINGS))
+    copies.append(Copy("cmp_t140_shared", 7, kind="shared", centre_mv=coarse[14], half_mv=16,
+                       halvings=WIDE_HALVINGS))
     return copies
 
 
@@ -385,9 +393,9 @@ def main():
     noise_ratio = rppd_noise_ratio(run_dir)
     print(f"rppd_noise_ratio = {noise_ratio:.4f}")
     coarse_list = coarse_copies()
-    coarse, _, delays = run_stage("coarse", coarse_list, COARSE_HALVINGS, run_dir, timing=True)
+    coarse, _, delays = run_stage("coarse", coarse_list, run_dir, timing=True)
     fine_list = fine_copies(coarse)
-    fine, taps, _ = run_stage("fine", fine_list, FINE_HALVINGS, run_dir)
+    fine, taps, _ = run_stage("fine", fine_list, run_dir)
     table = parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays)
     table["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (run_dir / "model_parameters.json").write_text(json.dumps(table, indent=1) + "\n")
