@@ -28,6 +28,7 @@ BIT_CODES = (17, 18, 20, 24, 0)
 COARSE_HALVINGS = 10
 FINE_HALVINGS = 6
 WIDE_HALVINGS = 7
+PROBE_HZ = 250e6
 
 
 class BenchError(Exception):
@@ -146,8 +147,10 @@ def deck(copies, halvings, header, netlist, timing=False):
     for k in shared:
         c = copies[k]
         lines += bias_group(f"s{k}", GROUP)
-        lines += prior_sources(k, c.prior, "cm", "cm")
-        lines += [f"RP{k} sp{k} sinp{k} 200", f"RN{k} sn{k} sinn{k} 200",
+        lines += [line + " ac 0.5" if line.startswith(f"VTP{k} ") else line
+                  for line in prior_sources(k, c.prior, "cm", "cm")]
+        lines += [f"VACN{k} snac{k} sn{k} 0 ac 0.5 180"]
+        lines += [f"RP{k} sp{k} sinp{k} 200", f"RN{k} snac{k} sinn{k} 200",
                   f"XWP{k} sinp{k} 0 cparasitic c=30f", f"XWN{k} sinn{k} 0 cparasitic c=30f"]
         for i in range(model.COMPARATORS):
             p, n = (f"sinp{k}", f"sinn{k}") if i >= model.MIDDLE else (f"sinn{k}", f"sinp{k}")
@@ -163,9 +166,10 @@ def deck(copies, halvings, header, netlist, timing=False):
         ".control",
         "set num_threads=1",
         "let half = vsup/2",
-        f"let lo = vector({n})*0",
-        f"let hi = vector({n})*0",
-        f"let dec = vector({n})*0",
+        "* one spare entry, because ngspice takes a vector of one as a scalar",
+        f"let lo = vector({n + 1})*0",
+        f"let hi = vector({n + 1})*0",
+        f"let dec = vector({n + 1})*0",
     ]
     for k, c in enumerate(copies):
         control += [f"let lo[{k}] = {(c.centre_mv - c.half_mv) / 1000:.7f}",
@@ -216,6 +220,13 @@ def deck(copies, halvings, header, netlist, timing=False):
     ]
     for k in range(n):
         control += [f"let a = lo[{k}]", f"let b = hi[{k}]", f'echo "threshold {k} $&a $&b"']
+    # input network's pole, with the fifteen comparators in reset
+    for k in shared:
+        control += ["save all", f"ac lin 1 {PROBE_HZ:.0f} {PROBE_HZ:.0f}",
+                    f"let gain{k} = abs(v(sinp{k}) - v(sinn{k}))",
+                    f"let pole{k} = {PROBE_HZ:.0f}/sqrt(1/gain{k}^2 - 1)",
+                    f"let pole{k} = real(pole{k})", f'echo "input_pole_hz {k} $&pole{k}"']
+
     # settled tap pairs with the comparators in reset
     if ladder:
         control += ["save all", "op"]
@@ -248,18 +259,19 @@ def partition(copies):
 
 
 def run_stage(name, copies, run_dir, timing=False):
-    values, taps, delays = [None] * len(copies), {}, {}
+    values, taps, delays, poles = [None] * len(copies), {}, {}, []
     for number, part in enumerate(partition(copies)):
         subset = [copies[k] for k in part]
         halvings = max(c.halvings for c in subset)
-        part_values, part_taps, part_delays = run_deck(f"{name}{number}", subset, halvings, run_dir, timing)
+        part_values, part_taps, part_delays, part_poles = run_deck(f"{name}{number}", subset, halvings, run_dir, timing)
         for local, k in enumerate(part):
             values[k] = part_values[local]
             if local in part_taps:
                 taps[k] = part_taps[local]
             if local in part_delays:
                 delays[k] = part_delays[local]
-    return values, taps, delays
+        poles += part_poles.values()
+    return values, taps, delays, poles
 
 
 def run_deck(name, copies, halvings, run_dir, timing=False):
@@ -291,10 +303,13 @@ def parse_log(text, status, copies, halvings, name):
         values.append((lo + hi) / 2)
     taps = {int(k): (float(a), float(b)) for k, a, b in re.findall(r"^tap_pair_mv (\d+) (\S+) (\S+)$", text, re.M)}
     delays = {int(k): float(v) for k, v in re.findall(r"^forcing_delay_ps (\d+) (\S+)$", text, re.M)}
+    poles = {int(k): float(v) for k, v in re.findall(r"^input_pole_hz (\d+) (\S+)$", text, re.M)}
+    if any(c.kind == "shared" for c in copies) and not poles:
+        raise BenchError(f"{name}: no input pole")
     missing = [c.name for k, c in enumerate(copies) if c.kind == "ladder" and k not in taps]
     if missing:
         raise BenchError(f"{name}: no settled taps for {', '.join(missing)}")
-    return values, taps, delays
+    return values, taps, delays, poles
 
 
 def rppd_noise_ratio(run_dir):
@@ -393,10 +408,11 @@ def main():
     noise_ratio = rppd_noise_ratio(run_dir)
     print(f"rppd_noise_ratio = {noise_ratio:.4f}")
     coarse_list = coarse_copies()
-    coarse, _, delays = run_stage("coarse", coarse_list, run_dir, timing=True)
+    coarse, _, delays, _ = run_stage("coarse", coarse_list, run_dir, timing=True)
     fine_list = fine_copies(coarse)
-    fine, taps, _ = run_stage("fine", fine_list, run_dir)
+    fine, taps, _, poles = run_stage("fine", fine_list, run_dir)
     table = parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays)
+    table["input_pole_hz"] = poles[0]
     table["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (run_dir / "model_parameters.json").write_text(json.dumps(table, indent=1) + "\n")
 
@@ -412,6 +428,7 @@ def main():
     print("model: decision noise left out, since there is no .noise estimate of the comparator yet")
     print(f"ladder_gain_error_pct = {100 * table['ladder_gain_error']:.4f}")
     print(f"shared_kick_mv = {table['shared_kick_mv']:.4f}")
+    print(f"input_pole_mhz = {table['input_pole_hz'] / 1e6:.1f}")
     print(f"cal_sat = {result['cal_sat']}")
     print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
     print(f"inl_lsb = {result['inl_lsb']:.4f}")

@@ -309,7 +309,7 @@ def log_of(values):
 
 def test_bench_reads_its_log():
     copies = bench.coarse_copies()[:2]
-    values, taps, delays = bench.parse_log(log_of([5.0, -60.0]), 0, copies, 10, "test")
+    values, taps, delays, poles = bench.parse_log(log_of([5.0, -60.0]), 0, copies, 10, "test")
     assert values == pytest.approx([5.0, -60.0])
 
 
@@ -331,6 +331,15 @@ def test_bench_refuses_a_ladder_run_without_taps():
     copies = [c for c in bench.fine_copies([0.0, -64.0] * 8) if c.kind == "ladder"][:1]
     with pytest.raises(bench.BenchError):
         bench.parse_log(log_of([copies[0].centre_mv]), 0, copies, 6, "test")
+
+
+def test_bench_refuses_a_shared_run_without_its_pole():
+    copies = [c for c in bench.fine_copies([0.0, -64.0] * 8) if c.kind == "shared"]
+    text = log_of([copies[0].centre_mv])
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(text, 0, copies, 7, "test")
+    values, _, _, poles = bench.parse_log(text + "input_pole_hz 0 1.5e9\n", 0, copies, 7, "test")
+    assert poles == {0: 1.5e9}
 
 
 def test_decks_hold_fifteen_tails_a_bias():
