@@ -41,7 +41,7 @@ class Copy:
     name: str
     size: int
     code: int = 16
-    prior: int = 0
+    prior: int = 0            # None: the comparator's own previous decision
     calen: int = 0
     kind: str = "fixture"     # fixture, ladder (on real taps with its partner) or shared (with fourteen others)
     centre_mv: float = 0.0
@@ -58,7 +58,13 @@ def code_pins(code):
 
 
 def prior_sources(k, prior, plus, minus):
-    """Forcing conversion of 400 mV for the prior, then the test offset of VTP and VTN in series."""
+    """Forcing conversion of 400 mV for the prior, then the test offset of VTP and VTN in series.
+
+    With no prior given, both conversions see the test offset, so the prior is
+    the comparator's own decision, as in the search's votes.
+    """
+    if prior is None:
+        return [f"VTP{k} sp{k} {plus} 0", f"VTN{k} sn{k} {minus} 0"]
     low, high = (0.6, 1.0) if prior == 0 else (1.0, 0.6)
     return [
         f"VFP{k} fp{k} {plus} pwl(0 {low - 0.8:.1f} 1.7n {low - 0.8:.1f} 1.75n 0)",
@@ -361,10 +367,12 @@ def fine_copies(coarse):
         step = (at16 - at0) / 16
         copies.append(Copy(f"{cell(size)}_16_prior1", size, prior=1, centre_mv=at16, half_mv=8))
         copies.append(Copy(f"{cell(size)}_calen", size, calen=1, centre_mv=at16 - step / 2, half_mv=4))
+        copies.append(Copy(f"{cell(size)}_calen_own", size, prior=None, calen=1, centre_mv=at16 - step / 2,
+                           half_mv=8))
         for bit, code in enumerate(BIT_CODES[:4]):
             copies.append(Copy(f"{cell(size)}_{code}", size, code=code, centre_mv=at16 + step * 2 ** bit,
                                half_mv=4 if bit < 3 else 8))
-        copies.append(Copy(f"{cell(size)}_ladder", size, calen=1, kind="ladder",
+        copies.append(Copy(f"{cell(size)}_ladder", size, prior=None, calen=1, kind="ladder",
                            centre_mv=at16 - step / 2 - 20 * size, half_mv=16, halvings=WIDE_HALVINGS))
     copies.append(Copy("cmp_t140_shared", 7, kind="shared", centre_mv=coarse[14], half_mv=16,
                        halvings=WIDE_HALVINGS))
@@ -388,7 +396,7 @@ def parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays):
             "base_mv": [at16 - code16, by_name[f"{name}_16_prior1"] - code16],
             "weights_mv": weights,
             "calen_shift_mv": at16 - calen,
-            "tap_kick_mv": calen - on_taps,
+            "tap_kick_mv": by_name[f"{name}_calen_own"] - on_taps,
         }
     pair7 = taps[ladder_index[7]][0]
     offsets = [delays[k] for k in sorted(delays)]

@@ -274,7 +274,7 @@ def synthetic_runs(parameters):
     for k, copy in enumerate(fine_list):
         size = parameters.sizes[copy.size]
         if copy.kind == "fixture":
-            value = m.threshold_mv(size, copy.code, copy.prior) - (size.calen_shift_mv if copy.calen else 0)
+            value = m.threshold_mv(size, copy.code, copy.prior or 0) - (size.calen_shift_mv if copy.calen else 0)
         elif copy.kind == "ladder":
             pair = 20 * copy.size * (1 - parameters.ladder_gain_error)
             value = m.calibration_threshold_mv(size, 16, 0) - pair
