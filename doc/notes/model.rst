@@ -1,0 +1,65 @@
+Behavioural model
+=================
+
+The model in ``model/albrix_model.py`` computes the converter from a handful of numbers per comparator size, taken from block runs at one corner. It runs the logic's own start-up search on all fifteen comparators, then converts a slow ramp and a coherent sine with the trim codes that the search chose. Every threshold is written in the comparator's own frame, where a higher trim code raises it and cells 0 to 6 see the converter's input swapped.
+
+Equations
+---------
+
+For comparator i of size s = \|i - 7\|, with trim bits b0 to b4::
+
+    V(code)      = Vb(s, prior) + sum_b w_b(s) (2 bit_b - 1) + kick(s, input)
+    V_cal(code)  = V(code) - c(s) - t(s)
+    tap(i)       = (i - 7) x 20 mV x (1 - g)
+    V_conv(code) = V_cal(code) + o(s),   o(s) = c(s) + t(s)
+
+c is the CALEN half unit measured on a 200 ohm source. t is what the ladder adds to it: while the comparator integrates on its taps, its own kick and its mirrored partner's move the taps, which a 200 ohm source does not do to the same extent (design review W1). We measure t on the real ladder, so the search in the model lands where the transistor search lands and the conversion threshold follows from the same code.
+
+The kick term is the shift that the other fourteen comparators leave on the shared 200 ohm input when they decide. Each one moves the differential input by the same amount with the sign of its decision in the converter's frame, so at comparator i's transition it is ``kick(14) x (i - (14 - i)) / 14`` in the converter's frame, a gain-like term that is zero at the middle comparator.
+
+The search is the one in ``rtl/cal_search.sv``. It starts at code 16, and for bit 4 down to 0 it sets the bit, lets two decisions pass, keeps the bit on a majority of the next three and goes on. Every decision uses the comparator's previous decision as its prior. CAL_SAT is set if a search ends at code 0 or 31. The encoder is the one in ``rtl/thermo_encoder.sv``, a majority of three neighbours followed by the 1-to-0 edge.
+
+Transition levels come from a noiseless rising ramp in 0.02 mV steps, with the rising ramp's priors (0 for cells 7 to 14, 1 for cells 0 to 6, design review R2). DNL is the worst of codes 1 to 14. INL is the worst distance of a level from its nominal (k - 8) x 20 mV, not from a fitted line, because the converter's levels are absolute. ENOB is taken as in the sine bench from 128 coherent samples of 155 mV amplitude, with each comparator's prior taken from its own previous decision. ``enob`` is at bin 63 (246.09 MHz, the coherent tone nearest Nyquist), which the stretch row reads, and ``enob_sine_bench`` is at bin 61 (238.28125 MHz), the tone of the sine bench. At these tones each comparator sees the sine through the input network's pole, and at its own sampling instant.
+
+Parameters
+----------
+
+The model bench (``model`` in ``signoff/albrix.toml``, ``model/model_bench.py``) makes the block runs through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so cmp_t140 is the extracted cell and the other sizes are schematics. Each threshold is found by bisection on one comparator copy behind its own 200 ohm sources, with a forcing conversion of 400 mV setting the prior before the test conversion, as in the trim bench. Every tail bias carries fifteen tails, the copies' own and stand-ins.
+
+=================  ===========================================================  =====================================================
+Parameter          Meaning                                                      Block run
+=================  ===========================================================  =====================================================
+Vb(s, 0), Vb(s,1)  threshold between codes 15 and 16, after a 0 and after a 1   code 16 after each prior, less the code's bit sum
+w_b(s)             half the threshold step of trim bit b                        codes 17, 18, 20 and 24 against code 16, code 0 for bit 4
+c(s)               CALEN shift                                                  code 16 with CALEN against code 16, on 200 ohm
+t(s)               tap kick, part of o                                          code 16 with CALEN on a cal_ladder with the mirrored partner on the same taps, against a copy on 200 ohm, both with their own previous decision as the prior
+g                  ladder gain error                                            settled TAP_P7 - TAP_N7 of those ladders, against 140 mV
+kick(14)           shift on the shared input                                    cmp_t140 at code 16 as comparator 14 with the other fourteen on the same input, against it alone
+input pole         200 ohm per side into the fifteen inputs and their wires     AC run of that shared input with the comparators in reset, at 250 MHz
+sampling instant   per size, against the mean of the eight                      clock edge to the half-supply split of the forcing conversion (400 mV)
+=================  ===========================================================  =====================================================
+
+The bench searches codes 16 and 0 first over 128 mV in ten halvings (0.125 mV), then every other threshold about its prediction from those two: in 4 mV half-windows and six halvings (0.125 mV), or in 8 mV or 16 mV half-windows at 0.25 mV for prior 1, bit 3, the ladder and the shared input. A search that ends in an edge cell of its window stops the bench with no figure. One deck holds at most sixteen comparator copies, because one transient with 78 of them took about 145 s at a 5 ps step, against about 25 s for sixteen.
+
+The transients use a 20 ps maximum step. On the coarse stage at tt (codes 16 and 0 of all eight sizes, ten halvings) a 5 ps step gave the same sixteen thresholds, or thresholds one 0.125 mV cell apart in five of them, at twice the CPU time (229 s against 122 s). That comparison was run by hand from the bench's own coarse deck with only the step changed.
+
+Results
+-------
+
+RESULTS
+
+Forcing through the taps
+------------------------
+
+The first ladder copies set their prior as the fixture copies do, with a 400 mV forcing step in series with the taps. Every ladder copy of size 1 to 7 then ended at the top edge of its window, at tt and at ss_cold. A waveform of cmp_t140's copy showed why: the step moves the gate charge of the two comparators on a tap pair through the tap's decoupling, which moved the pair by about 30 mV. When the step went back before the test conversion, the pair seen by the gates was again about 30 mV short of its target, and it was still recovering 1.3 ns after the test edge. In the search the taps never see such a step. The ladder copies now make both conversions at the test offset, so the prior is the comparator's own previous decision, as in the search's votes, and t is taken against a 200 ohm copy that does the same.
+
+What it leaves out
+------------------
+
+Decision noise is not in the figures. The model draws a noise term per decision when it is given a sigma, but there is no .noise estimate of the clocked comparator yet. The bench checks the kit's rppd first: an rppd of 2 kohm against 1 kohm in .noise at 1 MHz gives the thermal noise of both within 0.1%, so rppd does make noise in this ngspice and kit (``rppd_noise_ratio``).
+
+The mismatch spread is zero in the bench's figures, because no block run of the bench has mismatch turned on. The model draws one offset per comparator from a given sigma with a fixed seed, and the search then trims it out to within the step, as on the transistors.
+
+The sampling instants are a proxy. The delay of the forcing decision at 400 mV overdrive differs between sizes by the time their pairs take to discharge the integrating nodes, which is what sets when each one stops looking at the input. The input pole is taken with the comparators in reset.
+
+The shared-input kick is measured on cmp_t140 alone and spread evenly over the other fourteen cells.
