@@ -251,7 +251,7 @@ class Converter:
         priors = self.ramp_priors()
         levels = [None] * COMPARATORS
         reached = 0
-        for x in np.arange(-span_mv, span_mv, step_mv):
+        for x in np.round(np.arange(-span_mv, span_mv, step_mv), 6):
             code = encode(self.therm([x] * COMPARATORS, priors))
             while reached < code:
                 reached += 1

@@ -46,7 +46,37 @@ The transients use a 20 ps maximum step. On the coarse stage at tt (codes 16 and
 Results
 -------
 
-RESULTS
+The figures below come from ``signoff sim signoff/albrix.toml model --corner CORNER -j 1 --out build/signoff/model_CORNER`` on commit 58e1f7b (tt and ss_cold), run two at a time on a shared machine. ``make model`` runs the tt one. They are noiseless and without mismatch (see below), with cmp_t140 extracted and the other cells from their schematics.
+
+=======  ========  ========  ============  ====================  =======  ==========  =============
+Corner   DNL LSB   INL LSB   ENOB bin 63   ENOB bin 61           CAL_SAT  CPU time    Trim codes 0 to 14
+=======  ========  ========  ============  ====================  =======  ==========  =============
+tt       0.173     0.108     3.998         3.990                 0        9 min 11 s  11, 15 (x13), 11
+ss_cold  0.295     0.260     3.973         3.946                 0        9 min 34 s  19 24 20 19 19 17 17 15 17 17 19 19 20 24 19
+=======  ========  ========  ============  ====================  =======  ==========  =============
+
+The sine bench on transistors gave an ENOB of 4.028 at tt at bin 61 (README, CI run of 934d32b), so the model's 3.990 lies close to it, but that is not the agreement the specification asks for. The agreement bench, which compares transition levels at the transistor run's own trim codes, is not built yet.
+
+At ss_cold the extracted cmp_t140 decides 6.4 mV apart after a 0 and after a 1 (Vb 132.26 and 125.89 mV), as its layout note reports. The model carries that into conversion, where a rising ramp meets comparator 0 after a 1 in its own frame, and transition 1 sits at -134.80 mV, 5.2 mV inside its nominal level. That is the largest INL at this corner.
+
+Parameters at tt (mV):
+
+========  =========  =========  ======  ======  ======  ======  ======  =====  =====
+Size      Vb, 0      Vb, 1      w0      w1      w2      w3      w4      c      t
+========  =========  =========  ======  ======  ======  ======  ======  =====  =====
+cmp_t000  0.949      0.824      1.926   3.758   7.547   15.094  30.312  1.957  0.000
+cmp_t020  21.672     21.547     1.953   3.812   7.656   15.312  30.750  1.984  0.281
+cmp_t040  42.793     42.418     1.895   3.820   7.609   15.219  30.812  1.988  0.561
+cmp_t060  61.894     61.519     1.918   3.867   7.703   15.406  31.188  2.012  0.842
+cmp_t080  82.891     82.516     1.922   3.875   7.719   15.438  31.250  2.016  0.871
+cmp_t100  103.063    102.437    1.875   3.844   7.719   15.438  31.500  2.156  0.900
+cmp_t120  124.613    123.987    1.949   3.867   7.766   15.531  31.688  2.043  0.928
+cmp_t140  156.910    155.785    1.903   3.773   7.578   15.031  30.938  1.871  -1.046
+========  =========  =========  ======  ======  ======  ======  ======  =====  =====
+
+The other parameters at tt are a ladder gain error of 0.146%, a shift of -0.126 mV on cmp_t140 from the other fourteen deciding, an input pole at 1757 MHz and sampling offsets from +8.3 ps (cmp_t000) to -16.2 ps (cmp_t140). At ss_cold they are 0.161%, -0.125 mV, 1523 MHz and +10.7 to -22.2 ps. Every run folder holds its parameters in ``model_parameters.json``, and ``python3 model/albrix_model.py FILE`` evaluates the model from such a file again in a few seconds.
+
+The bench takes about 9 minutes of one core at a corner, close to the 10 minutes it is allowed, and its timeout is 20 minutes so that a loaded machine does not fail it. It runs at all four corners, since the stretch row on ``model.enob`` has no corner list, which adds about 37 core-minutes to a CI run.
 
 Forcing through the taps
 ------------------------
@@ -60,6 +90,6 @@ Decision noise is not in the figures. The model draws a noise term per decision 
 
 The mismatch spread is zero in the bench's figures, because no block run of the bench has mismatch turned on. The model draws one offset per comparator from a given sigma with a fixed seed, and the search then trims it out to within the step, as on the transistors.
 
-The sampling instants are a proxy. The delay of the forcing decision at 400 mV overdrive differs between sizes by the time their pairs take to discharge the integrating nodes, which is what sets when each one stops looking at the input. The input pole is taken with the comparators in reset.
+The sampling instants are an estimate. We take each size's delay from the clock edge to the split of its forcing decision at 400 mV overdrive, less the mean over the eight sizes, as the shift of its sampling instant. No run has checked that this delay moves with the instant at which a comparator stops following its input. The input pole is taken with the comparators in reset.
 
 The shared-input kick is measured on cmp_t140 alone and spread evenly over the other fourteen cells.
