@@ -46,18 +46,22 @@ The transients use a 20 ps maximum step. On the coarse stage at tt (codes 16 and
 Results
 -------
 
-The figures below come from ``signoff sim signoff/albrix.toml model --corner CORNER -j 1 --out build/signoff/model_CORNER`` on commit 58e1f7b (tt and ss_cold), run two at a time on a shared machine. ``make model`` runs the tt one. They are noiseless and without mismatch (see below), with cmp_t140 extracted and the other cells from their schematics.
+The figures below come from ``signoff sim signoff/albrix.toml model --corner CORNER -j 1 --out build/signoff/model_CORNER`` on commit 58e1f7b (tt and ss_cold) and c200966 (ss_hot and ff_cold, the same bench and model code), run two at a time on a shared machine. ``make model`` runs the tt one. They are noiseless and without mismatch (see below), with cmp_t140 extracted and the other cells from their schematics.
 
 =======  ========  ========  ============  ====================  =======  ==========  =============
 Corner   DNL LSB   INL LSB   ENOB bin 63   ENOB bin 61           CAL_SAT  CPU time    Trim codes 0 to 14
 =======  ========  ========  ============  ====================  =======  ==========  =============
 tt       0.173     0.108     3.998         3.990                 0        9 min 11 s  11, 15 (x13), 11
 ss_cold  0.295     0.260     3.973         3.946                 0        9 min 34 s  19 24 20 19 19 17 17 15 17 17 19 19 20 24 19
+ss_hot   0.381     0.379     3.822         3.822                 0        7 min 51 s  8 14 14 14 15 15 15 15 15 15 15 14 14 14 8
+ff_cold  0.255     0.162     3.923         3.923                 0        9 min 35 s  12 15 16 15 16 15 15 15 15 15 16 15 16 15 12
 =======  ========  ========  ============  ====================  =======  ==========  =============
 
 The sine bench on transistors gave an ENOB of 4.028 at tt at bin 61 (README, CI run of 934d32b), so the model's 3.990 lies close to it, but that is not the agreement the specification asks for. The agreement bench, which compares transition levels at the transistor run's own trim codes, is not built yet.
 
-At ss_cold the extracted cmp_t140 decides 6.4 mV apart after a 0 and after a 1 (Vb 132.26 and 125.89 mV), as its layout note reports. The model carries that into conversion, where a rising ramp meets comparator 0 after a 1 in its own frame, and transition 1 sits at -134.80 mV, 5.2 mV inside its nominal level. That is the largest INL at this corner.
+At both slow corners the extracted cmp_t140 decides about 6.4 mV apart after a 0 and after a 1 (Vb 132.26 and 125.89 mV at ss_cold, 162.44 and 156.06 mV at ss_hot), as its layout note reports, against 1.1 mV at tt. The search votes with the comparator's own previous decision, while a rising ramp meets comparator 0 after a 1 in its own frame. Transition 1 therefore sits at -134.80 mV at ss_cold and -132.42 mV at ss_hot, 5.2 and 7.6 mV inside its nominal level, which is the largest INL at both corners.
+
+For a converter without memory the two tones give the same ENOB, because 61 and 63 are both coprime to 128 and the record holds the same set of input values in another order. The figures differ only through the priors, the sampling instants and the input pole, and at ss_hot and ff_cold they did not move a single code.
 
 Parameters at tt (mV):
 
@@ -74,9 +78,9 @@ cmp_t120  124.613    123.987    1.949   3.867   7.766   15.531  31.688  2.043  0
 cmp_t140  156.910    155.785    1.903   3.773   7.578   15.031  30.938  1.871  -1.046
 ========  =========  =========  ======  ======  ======  ======  ======  =====  =====
 
-The other parameters at tt are a ladder gain error of 0.146%, a shift of -0.126 mV on cmp_t140 from the other fourteen deciding, an input pole at 1757 MHz and sampling offsets from +8.3 ps (cmp_t000) to -16.2 ps (cmp_t140). At ss_cold they are 0.161%, -0.125 mV, 1523 MHz and +10.7 to -22.2 ps. Every run folder holds its parameters in ``model_parameters.json``, and ``python3 model/albrix_model.py FILE`` evaluates the model from such a file again in a few seconds.
+The other parameters at tt are a ladder gain error of 0.146%, a shift of -0.126 mV on cmp_t140 from the other fourteen deciding, an input pole at 1757 MHz and sampling offsets from +8.3 ps (cmp_t000) to -16.2 ps (cmp_t140). At ss_cold they are 0.161%, -0.125 mV, 1523 MHz and +10.7 to -22.2 ps, at ss_hot 0.153%, +0.375 mV, 1656 MHz and +13.4 to -15.3 ps, and at ff_cold 0.140%, +0.375 mV, 1880 MHz and +6.2 to -16.2 ps. The shift from the other fourteen is thus within two steps of the shared copy's 0.25 mV resolution at every corner. Every run folder holds its parameters in ``model_parameters.json``, and ``python3 model/albrix_model.py FILE`` evaluates the model from such a file again in a few seconds.
 
-The bench takes about 9 minutes of one core at a corner, close to the 10 minutes it is allowed, and its timeout is 20 minutes so that a loaded machine does not fail it. It runs at all four corners, since the stretch row on ``model.enob`` has no corner list, which adds about 37 core-minutes to a CI run.
+The bench takes 8 to 10 minutes of one core at a corner, up to the 10 minutes it is allowed, and its timeout is 20 minutes so that a loaded machine does not fail it. It runs at all four corners, since the stretch row on ``model.enob`` has no corner list, which adds about 37 core-minutes to a CI run.
 
 Forcing through the taps
 ------------------------
