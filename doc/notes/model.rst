@@ -39,9 +39,9 @@ input pole         200 ohm per side into the fifteen inputs and their wires     
 sampling instant   per size, against the mean of the eight                      clock edge to the half-supply split of the forcing conversion (400 mV)
 =================  ===========================================================  =====================================================
 
-The bench searches codes 16 and 0 first over 128 mV in ten halvings (0.125 mV), then every other threshold about its prediction from those two: in 4 mV half-windows and six halvings (0.125 mV), or in 8 mV or 16 mV half-windows at 0.25 mV for prior 1, bit 3, the ladder and the shared input. A search that ends in an edge cell of its window stops the bench with no figure. One deck holds at most sixteen comparator copies, because one transient with 78 of them took about 145 s at a 5 ps step, against about 25 s for sixteen.
+The bench searches codes 16 and 0 first over 128 mV in ten halvings (0.125 mV), then every other threshold about its prediction from those two: in 4 mV half-windows and six halvings (0.125 mV), or in 8 mV or 16 mV half-windows at 0.25 mV for prior 1, bit 3, the CALEN copy with its own prior, the ladder and the shared input. A search that ends in an edge cell of its window stops the bench with no figure. One deck holds at most sixteen comparator copies, because one transient with 78 of them took about 145 s at a 5 ps step, against about 25 s for sixteen.
 
-The transients use a 20 ps maximum step. On the coarse stage at tt (codes 16 and 0 of all eight sizes, ten halvings) a 5 ps step gave the same sixteen thresholds, or thresholds one 0.125 mV cell apart in five of them, at twice the CPU time (229 s against 122 s). That comparison was run by hand from the bench's own coarse deck with only the step changed.
+The transients use a 20 ps maximum step. On the coarse stage at tt (codes 16 and 0 of all eight sizes, ten halvings) a 5 ps step gave the same threshold in ten of the sixteen and one 0.125 mV cell lower in the other six, at twice the CPU time (229 s against 122 s). That comparison was run by hand from the bench's own coarse deck with only the step changed.
 
 Results
 -------
@@ -57,7 +57,7 @@ ss_hot   0.381     0.379     3.822         3.822                 0        7 min 
 ff_cold  0.255     0.162     3.923         3.923                 0        9 min 35 s  12 15 16 15 16 15 15 15 15 15 16 15 16 15 12
 =======  ========  ========  ============  ====================  =======  ==========  =============
 
-The sine bench on transistors gave an ENOB of 4.028 at tt at bin 61 (README, CI run of 934d32b), so the model's 3.990 lies close to it, but that is not the agreement the specification asks for. The agreement bench, which compares transition levels at the transistor run's own trim codes, is not built yet.
+The sine bench on transistors gave an ENOB of 4.028 at tt at bin 61 (the README's results, CI run of 934d32b), so the model's 3.990 lies close to it, but that is not the agreement the specification asks for. The agreement bench, which compares transition levels at the transistor run's own trim codes, is not built yet.
 
 At both slow corners the extracted cmp_t140 decides about 6.4 mV apart after a 0 and after a 1 (Vb 132.26 and 125.89 mV at ss_cold, 162.44 and 156.06 mV at ss_hot), as its layout note reports, against 1.1 mV at tt. The search votes with the comparator's own previous decision, while a rising ramp meets comparator 0 after a 1 in its own frame. Transition 1 therefore sits at -134.80 mV at ss_cold and -132.42 mV at ss_hot, 5.2 and 7.6 mV inside its nominal level, which is the largest INL at both corners.
 
@@ -97,3 +97,5 @@ The mismatch spread is zero in the bench's figures, because no block run of the 
 The sampling instants are an estimate. We take each size's delay from the clock edge to the split of its forcing decision at 400 mV overdrive, less the mean over the eight sizes, as the shift of its sampling instant. No run has checked that this delay moves with the instant at which a comparator stops following its input. The input pole is taken with the comparators in reset.
 
 The shared-input kick is measured on cmp_t140 alone and spread evenly over the other fourteen cells.
+
+The tap kick t is taken after one earlier conversion on the taps, while the search converts every cycle, so any part of the taps' disturbance that builds up over several cycles is missing. The values at tt (0.3 to 0.9 mV, and -1.0 mV for cmp_t140) are well below the 3.9 mV of design review W1, which was measured on the first ladder.
