@@ -98,4 +98,4 @@ The sampling instants are an estimate. We take each size's delay from the clock 
 
 The shared-input kick is measured on cmp_t140 alone and spread evenly over the other fourteen cells.
 
-The tap kick t is taken after one earlier conversion on the taps, while the search converts every cycle, so any part of the taps' disturbance that builds up over several cycles is missing. The values at tt (0.3 to 0.9 mV, and -1.0 mV for cmp_t140) are well below the 3.9 mV of design review W1, which was measured on the first ladder.
+The tap kick t is taken after one earlier conversion on the taps, while the search converts every cycle, so any part of the taps' disturbance that builds up over several cycles is missing. The values at tt (0.3 to 0.9 mV, and -1.0 mV for cmp_t140) are well below the 3.9 mV of design review W1, which was measured on the same ladder with the first landing's comparators, before the neutralised input pair. No run here tells how much of the gap is the pair and how much is the single earlier conversion.
