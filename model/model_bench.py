@@ -9,8 +9,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 import albrix_model as model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,9 +20,8 @@ BIT_CODES = (17, 18, 20, 24, 0)
 
 # Codes 16 and 0 are searched over 128 mV to 0.125 mV. The rest are searched
 # about a prediction from those two, to 0.125 mV in 4 mV half-windows, or to
-# 0.25 mV in 8 mV (prior 1, bit 3) and 16 mV (on the ladder, on the shared
-# input) half-windows. At tt the ladder copies trip 6 to 7 mV past the tap
-# pair, more than the design review's estimate of the tap kick.
+# 0.25 mV in 8 mV (prior 1, bit 3, CALEN with its own prior) and 16 mV (on the
+# ladder, on the shared input) half-windows.
 COARSE_HALVINGS = 10
 FINE_HALVINGS = 6
 WIDE_HALVINGS = 7
@@ -46,7 +43,7 @@ class Copy:
     kind: str = "fixture"     # fixture, ladder (on real taps with its partner) or shared (with fourteen others)
     centre_mv: float = 0.0
     half_mv: float = 40.0
-    halvings: int = 6
+    halvings: int = FINE_HALVINGS
 
 
 def cell(size):
