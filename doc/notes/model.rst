@@ -46,7 +46,7 @@ The transients use a 20 ps maximum step. On the coarse stage at tt (codes 16 and
 Results
 -------
 
-The figures below come from ``signoff sim signoff/albrix.toml model --corner CORNER -j 1 --out build/signoff/model_CORNER`` on commit 58e1f7b (tt and ss_cold) and c200966 (ss_hot and ff_cold, the same bench and model code), run two at a time on a shared machine. ``make model`` runs the tt one. They are noiseless and without mismatch (see below), with cmp_t140 extracted and the other cells from their schematics.
+The figures below come from ``signoff sim signoff/albrix.toml model --corner CORNER -j 1 --out build/signoff/model_CORNER`` on commit 58e1f7b (tt and ss_cold) and c200966 (ss_hot and ff_cold, the same bench and model code), run two at a time on a shared machine. ``make model`` runs the tt one, and it gave the same tt figures on commit 19e6e29 in 8 min 14 s of CPU time. They are noiseless and without mismatch (see below), with cmp_t140 extracted and the other cells from their schematics.
 
 =======  ========  ========  ============  ====================  =======  ==========  =============
 Corner   DNL LSB   INL LSB   ENOB bin 63   ENOB bin 61           CAL_SAT  CPU time    Trim codes 0 to 14
