@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. V1, V2 and W1 to W4 came from the review of the landing that met every built row on the schematic, when the plan was revised. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
+The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. V1, V2 and W1 to W8 came from the review of the landing that met every built row on the schematic, when the plan was revised, and W7 and W8 wait for the reworked logic. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ The architecture was reviewed before any design work, and a second reading of th
    * - W1
      - The model's tap term read the tap before the edge, about 3.5 mV away from the transistor threshold after the kick while the comparator integrates.
      - blocks model agreement
-     - The model will take a calibration offset for each size and corner from a run (the conversion threshold after a search on the real ladder with the mirrored partner, less the tap).
-     - agreement bench (pending, with the model)
+     - The model takes its calibration offset for each size from the model bench's block runs at each corner: the CALEN shift on 200 ohm plus the shift that the real ladder adds while the comparator integrates on its taps with its mirrored partner (model note). It measured 0.3 to 0.9 mV of ladder shift at tt, less than the 3.5 mV above, and the reason is not known yet.
+     - agreement bench (pending)
    * - W2
      - The residual budget's 1.0 mV tap term was measured at 1.5 to 3.5 mV, so over 40 samples the row fails once the slow-corner mean passes about 3.3 mV.
      - blocks residual
@@ -112,3 +112,13 @@ The architecture was reviewed before any design work, and a second reading of th
      - blocks trim_step_min on the extracted cell
      - Partly done. The undrawn comparators, cmp_t000 among them, now carry the drawn cmp_t140's extracted DP and DN wiring (9.3 fF each) in place of the 1 fF guess, and the trim and decision benches ran on the extracted cell at ss_cold and ff_cold first (cmp_t140 layout note). The spread is still 1.95 on the schematic (3.03 to 5.91 mV). It comes from the pair's overdrive and the varactors' inversion, which move together over the corners, and three changes in the comparator note (cascode length, long narrow units, both) cut it by a few percent only, so it stays open in signoff/pending with the trim rows that the extracted cell misses at the slow corners.
      - trim rows on the extracted cell
+   * - W5
+     - The logic alone draws about as much as the power limit, because the search's registers and their gated clock tree keep switching and the encoder has its own register of the fifteen decisions.
+     - blocks the power limit in fact
+     - Not yet fixed on main. The flow bench now estimates the logic's power from a VCD of the tone record after the search: 3.05 mW on the first landing's logic (``signoff sim signoff/albrix.toml flow`` on ba72e99, flow note). The logic reworked as the Operation section says is on branch logic and is not merged, because its ramp at ss_cold printed no codes (pending row flow_setup).
+     - flow bench (power figure); pending row logic_power
+   * - W6
+     - The encoder path from DEC to CODE had no timing budget and misses setup at the slow Liberty.
+     - blocks flow_setup
+     - Not yet fixed on main. The flow bench gives -0.067 ns of setup slack at the slow corner on the first landing's logic, with the worst paths on the trim outputs and the search's counter, not yet on DEC (flow note). The reworked encoder on branch logic is estimated at 0.62 to 0.67 ns for the logic alone, against the 0.7 ns budget (logic note on that branch).
+     - flow bench (setup slack); pending row albrix:spec:flow_setup
