@@ -3,7 +3,7 @@
 Results
 =======
 
-From the clean-clone CI run of f43939d (bash .ci/run), with cmp_t140 extracted.
+From the clean-clone CI run of 5a4582e (bash .ci/run), with cmp_t140 extracted.
 
 albrix
 ------
@@ -61,12 +61,12 @@ albrix
      - not measured
    * - Model ENOB at Nyquist after calibration
      - at least 3.75
-     - 
+     - 3.8219
      - bit
-     - 
-     - 
-     - 
-     - not measured (stretch)
+     - ss_hot
+     - 3.8219
+     - 3.9976
+     - met (stretch)
    * - Smallest threshold step between adjacent trim codes
      - at least 3
      - 2.25
@@ -101,19 +101,19 @@ albrix
      - missed
    * - Clock edge to half-supply output split at 2 mV overdrive
      - at most 0.8
-     - 0.9357
+     - 0.9366
      - ns
      - ss_cold
-     - 0.481
-     - 0.9357
+     - 0.4814
+     - 0.9366
      - missed
    * - Differential kickback at the comparator input through 200 ohm
      - at most 4
-     - 2.3974
+     - 2.4127
      - mV
      - ff_cold
-     - 1.9217
-     - 2.3974
+     - 1.9279
+     - 2.4127
      - met
    * - Worst residual threshold error after the search, either prior code
      - at most 5
@@ -141,36 +141,36 @@ albrix
      - not measured
    * - Worst setup slack of the routed logic, slow and fast corners
      - at least 0
-     - 
+     - -0.067
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - -0.067
+     - -0.067
+     - missed
    * - Worst hold slack of the routed logic, slow and fast corners
      - at least 0
-     - 
+     - 0.077
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0.077
+     - 0.077
+     - met
    * - Routing and antenna violations of the routed logic
      - at most 0
+     - 0
      - 
-     - 
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - On-chip variation derate applied to the flow's timing
      - at least 5
-     - 
+     - 5
      - %
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 5
+     - 5
+     - met
    * - Mean residual after the search, both priors averaged, with its sign
      - at least -1, at most 1
      - 

@@ -15,7 +15,7 @@ Albrix is a 4-bit, 500 MS/s flash ADC on IHP SG13G2, designed at transistor leve
 
 ## Results
 
-The figures below are from the clean-clone run of `bash .ci/run` on commit f43939d on 2026-12-24. Its converter configuration ended SIGNOFF OPEN: every row it misses is in the pending list. The same figures came out of an earlier run of 934d32b, which has the same circuits and benches. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
+The figures below are from the clean-clone run of `bash .ci/run` on commit 5a4582e on 2026-12-25. Both configurations ended SIGNOFF OPEN: every row they miss is in the pending list. The circuits' figures are those of the earlier run of f43939d, whose circuits this run shares; the model and flow rows are new. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
 
 <!-- results table, typed out by doc/results_table.py -->
 
@@ -26,20 +26,20 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit f4393
 | ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s | at least 3.5 bit | 4.0284 bit | tt | met | albrix |
 | Supply power at 500 MS/s with the ladder off | at most 4 mW | 1.7116 mW | tt | met | albrix |
 | Largest gap between model and transistor transition levels | at most 3 mV |  |  | not measured | albrix |
-| Model ENOB at Nyquist after calibration | at least 3.75 bit |  |  | not measured (stretch) | albrix |
+| Model ENOB at Nyquist after calibration | at least 3.75 bit | 3.8219 bit | ss_hot | met (stretch) | albrix |
 | Smallest threshold step between adjacent trim codes | at least 3 mV | 2.25 mV | ss_cold | missed | albrix |
 | Largest threshold step between adjacent trim codes | at most 6 mV | 4.6875 mV | ff_cold | met | albrix |
 | Threshold shift from the mid code to the lowest code | at least 45 mV | 40.438 mV | ss_cold | missed | albrix |
 | Threshold shift from the mid code to the highest code | at least 45 mV | 36.188 mV | ss_cold | missed | albrix |
-| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.9357 ns | ss_cold | missed | albrix |
-| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 2.3974 mV | ff_cold | met | albrix |
+| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.9366 ns | ss_cold | missed | albrix |
+| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 2.4127 mV | ff_cold | met | albrix |
 | Worst residual threshold error after the search, either prior code | at most 5 mV |  |  | not measured | albrix |
 | Failures of the self-checking logic bench around the model | at most 0 |  |  | not measured | albrix |
 | Unknown output bits after reset in Icarus | at most 0 |  |  | not measured | albrix |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns |  |  | not measured | albrix |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns |  |  | not measured | albrix |
-| Routing and antenna violations of the routed logic | at most 0 |  |  | not measured | albrix |
-| On-chip variation derate applied to the flow's timing | at least 5 % |  |  | not measured | albrix |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | -0.067 ns | tt | missed | albrix |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.077 ns | tt | met | albrix |
+| Routing and antenna violations of the routed logic | at most 0 | 0 | tt | met | albrix |
+| On-chip variation derate applied to the flow's timing | at least 5 % | 5 % | tt | met | albrix |
 | Mean residual after the search, both priors averaged, with its sign | at least -1, at most 1 mV |  |  | not measured | albrix |
 | CAL_SAT after the start-up search of the sine run | at most 0 | 0 | tt | met | albrix |
 | Largest distance of a ramp transition from its nominal level after calibration | at most 6 mV | 4.25 mV | tt | met | albrix |
@@ -49,7 +49,7 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit f4393
 
 <!-- end of results table -->
 
-The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual row has no worst figure because 7 of its 40 samples at each slow corner gave none (a decision was still between logic levels at the next evaluation). Over the samples that gave one, the residual reached 6.63 mV at ss_cold, and the signed mean was -0.83 mV at ss_cold and +0.41 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt, and the power row is measured with the ladder off.
+The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual row has no worst figure because 7 of its 40 samples at each slow corner gave none (a decision was still between logic levels at the next evaluation). Over the 33 samples that gave one, the residual reached 6.63 mV at ss_cold (5 samples above 5 mV) and 4.88 mV at ss_hot, and the signed mean was -0.83 mV at ss_cold and +0.41 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt, and the power row is measured with the ladder off. The model's row is the specification's stretch row, from the model bench's block runs without noise and mismatch (doc/notes/model.rst); its DNL and INL at ss_hot were 0.38 and 0.38 LSB. The flow rows come from the kit's stock OpenROAD flow on the first landing's logic, whose power the flow estimates at 3.05 mW after calibration (doc/notes/flow.rst).
 
 On the schematic alone the trim rows hold at the four corners (3.03 mV smallest step at ss_cold, 5.91 mV largest at ff_cold, `signoff sim signoff/albrix.toml trim --corner ss_cold,ff_cold` on 7f6a0d0) and the decision time at ss_cold is 0.695 ns (on 976cdd4). The drawn cell's DP and DN wiring and its incomplete reset of DP and DN at the slow corners are what the unmet rows share (doc/notes/cmp_t140_layout.rst, design review W4). The ramp prints every transition level, and the levels of this run lie within 4.25 mV of nominal at every corner, against 10.3 mV at tt and 12.4 mV at ff_cold before the neutralised input pair (design review V2). The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
