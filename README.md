@@ -51,7 +51,7 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit 5a458
 
 The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual row has no worst figure because 7 of its 40 samples at each slow corner gave none (a decision was still between logic levels at the next evaluation). Over the 33 samples that gave one, the residual reached 6.63 mV at ss_cold (5 samples above 5 mV) and 4.88 mV at ss_hot, and the signed mean was -0.83 mV at ss_cold and +0.41 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt, and the power row is measured with the ladder off. The model's row is the specification's stretch row, from the model bench's block runs without noise and mismatch (doc/notes/model.rst); its DNL and INL at ss_hot were 0.38 and 0.38 LSB. The flow rows come from the kit's stock OpenROAD flow on the first landing's logic, whose power the flow estimates at 3.05 mW after calibration (doc/notes/flow.rst).
 
-On the schematic alone the trim rows hold at the four corners (3.03 mV smallest step at ss_cold, 5.91 mV largest at ff_cold, `signoff sim signoff/albrix.toml trim --corner ss_cold,ff_cold` on 7f6a0d0) and the decision time at ss_cold is 0.695 ns (on 976cdd4). The drawn cell's DP and DN wiring and its incomplete reset of DP and DN at the slow corners are what the unmet rows share (doc/notes/cmp_t140_layout.rst, design review W4). The ramp prints every transition level, and the levels of this run lie within 4.25 mV of nominal at every corner, against 10.3 mV at tt and 12.4 mV at ff_cold before the neutralised input pair (design review V2). The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
+On the schematic alone the trim rows hold at the four corners (3.03 mV smallest step at ss_cold, 5.91 mV largest at ff_cold, `signoff sim signoff/albrix.toml trim --corner ss_cold,ff_cold` on 7f6a0d0) and the decision time at ss_cold is 0.695 ns (on 976cdd4). The drawn cell's DP and DN wiring and its incomplete reset of DP and DN at the slow corners are what the unmet rows share (doc/notes/cmp_t140_layout.rst, design review W4). Three attempts at the ss_cold decision time (wider DP and DN reset devices, a wider latch with a larger tail, a reset of the floating TAIL node) are recorded in doc/notes/comparator_design.rst, and none went into the cells. The ramp prints every transition level, and the levels of this run lie within 4.25 mV of nominal at every corner, against 10.3 mV at tt and 12.4 mV at ff_cold before the neutralised input pair (design review V2). The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
 ![Ramp codes after calibration at the four corners, CI run of 934d32b, same figures as f43939d](doc/ramp_codes.png)
 
