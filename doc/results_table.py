@@ -23,8 +23,7 @@ def status(text):
 
 def readme_table(tables):
     out = ["| Row | Limit | Worst | Where | Status | Configuration |", "|---|---|---|---|---|---|"]
-    for config, table in tables:
-        header, body = rows(table)
+    for config, (header, body) in tables:
         column = {name: index for index, name in enumerate(header)}
         for row in body:
             unit = row[column["Unit"]]
@@ -35,8 +34,7 @@ def readme_table(tables):
     return out
 
 
-def rst_table(config, table):
-    header, body = rows(table)
+def rst_table(config, header, body):
     out = [config, "-" * len(config), "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + body:
         out.append(f"   * - {row[0]}")
@@ -49,7 +47,7 @@ def main():
     parser.add_argument("--run", required=True, help="the run that made the tables, as the docs name it")
     parser.add_argument("tables", nargs="+", help="CONFIG=build/signoff/NAME/spec/table.md")
     args = parser.parse_args()
-    tables = [item.split("=", 1) for item in args.tables]
+    tables = [(config, rows(table)) for config, table in (item.split("=", 1) for item in args.tables)]
 
     readme = ROOT / "README.md"
     text = readme.read_text()
@@ -61,8 +59,8 @@ def main():
 
     out = [".. Typed out by doc/results_table.py from the tables of a signoff run; do not edit.", "",
            "Results", "=======", "", f"From {args.run}.", ""]
-    for config, table in tables:
-        out += rst_table(config, table)
+    for config, (header, body) in tables:
+        out += rst_table(config, header, body)
     (ROOT / "doc" / "results.rst").write_text("\n".join(out))
 
 
