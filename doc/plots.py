@@ -30,6 +30,15 @@ LIMITS = HERE.parent / "signoff" / "albrix.limits.toml"
 CORNERS = {c["name"]: c["vdd"] for c in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
+def finish(fig, ax, title, name, legend_columns=1):
+    ax.set_title(title, fontsize=9)
+    if legend_columns:
+        ax.legend(fontsize=8, ncol=legend_columns)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(HERE / name)
+
+
 def transfer(runs, label):
     fig, ax = plt.subplots(figsize=(6, 4), dpi=80)
     for offset, corner in enumerate(CORNERS):
@@ -39,11 +48,7 @@ def transfer(runs, label):
     ax.plot(ideal, np.clip(np.floor(ideal / 20 + 8), 0, 15), "k:", lw=1, label="ideal")
     ax.set_xlabel("input at the evaluation edge (mV)")
     ax.set_ylabel("code (corners offset by 0.15)")
-    ax.set_title(f"Ramp after calibration, {label}", fontsize=9)
-    ax.legend(fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(HERE / "ramp_codes.png")
+    finish(fig, ax, f"Ramp after calibration, {label}", "ramp_codes.png")
 
 
 def window(runs, label):
@@ -83,11 +88,7 @@ def transitions(runs, label):
     ax.set_xticks(k)
     ax.set_xlabel("transition k")
     ax.set_ylabel("level minus (k - 8) x 20 mV (mV)")
-    ax.set_title(f"Ramp transition levels after calibration, {label}", fontsize=9)
-    ax.legend(fontsize=8, ncol=3)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(HERE / "transitions.png")
+    finish(fig, ax, f"Ramp transition levels after calibration, {label}", "transitions.png", 3)
 
 
 def spectrum(run, label):
@@ -101,10 +102,8 @@ def spectrum(run, label):
     ax.set_ylim(-70, 5)
     ax.set_xlabel("frequency (MHz), 500 MS/s")
     ax.set_ylabel("power (dBFS)")
-    ax.set_title(f"Spectrum of the 128-sample sine record at tt, ENOB {enob:.2f} bit, {label}", fontsize=9)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(HERE / "spectrum_tt.png")
+    finish(fig, ax, f"Spectrum of the 128-sample sine record at tt, ENOB {enob:.2f} bit, {label}",
+           "spectrum_tt.png", 0)
 
 
 def trim_curve(runs, label):
@@ -119,11 +118,8 @@ def trim_curve(runs, label):
         ax.plot(range(32), thresholds[:, 1], "--", lw=1, color=line.get_color())
     ax.set_xlabel("trim code")
     ax.set_ylabel("threshold (mV)")
-    ax.set_title(f"cmp_t140 threshold against trim code, prior 0 solid, prior 1 dashed, {label}", fontsize=9)
-    ax.legend(fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(HERE / "trim_curve.png")
+    finish(fig, ax, f"cmp_t140 threshold against trim code, prior 0 solid, prior 1 dashed, {label}",
+           "trim_curve.png")
 
 
 def linearity(runs, label, seeds=range(1, 51)):
