@@ -3,8 +3,8 @@
 
 BENCH_BUILD := build/bench
 COSIM_SOURCES := rtl/albrix_cosim.sv $(RTL_SOURCES) $(RTL_CELL_MODELS)
-PLAYER_SOURCES := benches/player_cosim.sv benches/stimulus_player.sv
-SEARCH_SOURCES := benches/residual_window.sv benches/residual_search.sv benches/residual_cosim.sv
+PLAYER_SOURCES := benches/bench_cosim.sv benches/stimulus_player.sv
+SEARCH_SOURCES := benches/residual_window.sv benches/residual_search.sv benches/bench_cosim.sv
 
 .PHONY: bench-cosim bench-test
 
@@ -12,13 +12,13 @@ bench-cosim: $(BENCH_BUILD)/ramp_cosim.vvp $(BENCH_BUILD)/sine_cosim.vvp $(BENCH
 
 $(BENCH_BUILD)/%_cosim.vvp: benches/%_table.sv $(PLAYER_SOURCES) rtl/albrix_cosim.sv $(RTL_SOURCES) | rtl-check-pdk
 	@mkdir -p $(@D)
-	$(IVERILOG) -s player_cosim -o $@ $(PLAYER_SOURCES) $< $(COSIM_SOURCES) 2> $@.log \
+	$(IVERILOG) -s bench_cosim -o $@ $(PLAYER_SOURCES) $< $(COSIM_SOURCES) 2> $@.log \
 	  || { cat $@.log; rm -f $@; exit 1; }
 	@$(RTL_FILTER) $@.log || true
 
 $(BENCH_BUILD)/residual_cosim.vvp: $(SEARCH_SOURCES) rtl/albrix_cosim.sv $(RTL_SOURCES) | rtl-check-pdk
 	@mkdir -p $(@D)
-	$(IVERILOG) -s residual_cosim -o $@ $(SEARCH_SOURCES) $(COSIM_SOURCES) 2> $@.log \
+	$(IVERILOG) -DRESIDUAL_SEARCH -s bench_cosim -o $@ $(SEARCH_SOURCES) $(COSIM_SOURCES) 2> $@.log \
 	  || { cat $@.log; rm -f $@; exit 1; }
 	@$(RTL_FILTER) $@.log || true
 
