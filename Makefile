@@ -4,7 +4,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 
-.PHONY: all test unit generated rtl layout layout-png signoff sine model pending tables crossings flow flow-bench clean
+.PHONY: all test unit generated rtl layout layout-png signoff sine model pending tables crossings flow flow-bench logic-bench clean
 
 all: rtl
 
@@ -25,6 +25,10 @@ generated:
 	$(PYTHON) cells/albrix_adc.py && $(PYTHON) benches/adc_harness.py && $(PYTHON) benches/stimulus.py
 	@changed=$$(git status --porcelain -- $(GENERATED)); \
 	  if [ -n "$$changed" ]; then echo "$$changed"; git diff -- $(GENERATED); exit 1; fi
+
+# the logic bench alone: albrix_logic against the model, and the reset test
+logic-bench:
+	signoff sim signoff/albrix.toml logic --corner tt -j 1 --out build/signoff/logic
 
 # main job: typical-corner conversion, prints ENOB and power
 sine: rtl

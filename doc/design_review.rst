@@ -51,7 +51,7 @@ The architecture was reviewed before any design work, and a second reading of th
      - CAL_DONE rose while the pipeline still held calibration decisions, so the first codes of a record were wrong.
      - risks monotonicity and ENOB
      - CAL_DONE rises four cycles after CALEN falls, and every record starts at CAL_DONE.
-     - logic Icarus test; logic bench (pending)
+     - logic Icarus test; logic bench
    * - R9
      - About 150 flops running at 500 MHz would take about 2.7 mW, which the analog power row cannot see.
      - blocks the power limit in fact
