@@ -360,7 +360,7 @@ def main(argv=None):
         if code != 0:
             raise BenchError(f"vvp failed (exit {code}), see {folder / 'simulation.log'}")
         figures = parse_output(text)
-    except (BenchError, OSError) as err:
+    except (BenchError, model.ModelError, OSError) as err:
         print(f"logic bench: no figure: {err}")
         return 1
 
