@@ -219,7 +219,11 @@ The clean figures come from ``signoff sim signoff/albrix.toml logic --corner tt
 -j 1 --out build/signoff/lb_logic`` on commit ebb2d5e, which took about 4 s. The
 planted fault (``tests/faults/cal_done_early.patch``, CAL_DONE taken one stage
 early) was run by hand with ``python3 benches/logic_bench.py`` on a copy of
-ebb2d5e with the patch applied, not through the signoff fault run. In each of
+ebb2d5e with the patch applied. ``signoff run signoff/albrix.toml --only
+project,lock -j 1 --out build/signoff/lb_only`` on 29c1de0 also planted it and
+found it caught by the logic_bench row with 52 failures. That run could not
+judge the converter's other fault, because the worktree it ran in had no GDS
+of the drawn cell, so the sine row gave no value without the fault. In each of
 the 24 runs, and again before two of the resets after CALEN fell, CAL_DONE rose
 three cycles after CALEN and the code at that edge came from a decision on the
 taps, 26 times each. The same bench on the tree of branch logic (712a045,
