@@ -69,6 +69,7 @@ class Parameters:
     noise_sigma_mv: float = 0.0
     input_pole_hz: float = math.inf
     sampling_offset_ps: tuple = (0.0,) * SIZES
+    tap_pairs_mv: tuple = None   # settled TAP_Ps - TAP_Ns of each size, size 0 first
 
 
 def _number(value, name):
@@ -119,6 +120,8 @@ def parameters_from_dict(table):
             raise ModelError("input_pole_hz must be positive")
     if "sampling_offset_ps" in table:
         parameters.sampling_offset_ps = _numbers(table["sampling_offset_ps"], SIZES, "sampling_offset_ps")
+    if "tap_pairs_mv" in table:
+        parameters.tap_pairs_mv = _numbers(table["tap_pairs_mv"], SIZES, "tap_pairs_mv")
     if parameters.mismatch_sigma_mv < 0 or parameters.noise_sigma_mv < 0:
         raise ModelError("a sigma is negative")
     return parameters
@@ -155,6 +158,13 @@ def tap_mv(comparator, gain_error):
     return (comparator - MIDDLE) * LSB_MV * (1 - gain_error)
 
 
+def own_tap_mv(parameters, comparator):
+    """The tap pair that comparator's search sees in its own frame, measured where the bench gives it."""
+    if parameters.tap_pairs_mv is not None:
+        return parameters.tap_pairs_mv[size_of(comparator)]
+    return abs(tap_mv(comparator, parameters.ladder_gain_error))
+
+
 def shared_kick_mv(parameters, comparator, others_high):
     """Own-frame threshold shift from the other fourteen deciding on the shared input.
 
@@ -175,7 +185,7 @@ def draw_offsets(parameters, rng):
 def search(parameters, comparator, offset_mv=0.0, rng=None):
     """The logic's search on one comparator: (code, saturated)."""
     size = parameters.sizes[size_of(comparator)]
-    tap = abs(tap_mv(comparator, parameters.ladder_gain_error))
+    tap = own_tap_mv(parameters, comparator)
     sigma = parameters.noise_sigma_mv
 
     def decide(code, prior):

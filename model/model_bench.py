@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 import albrix_model as model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,14 +20,26 @@ GROUP = 15
 # codes of the weight copies, bit b toggled from code 16 (code 0 for bit 4)
 BIT_CODES = (17, 18, 20, 24, 0)
 
-# Codes 16 and 0 are searched over 128 mV to 0.125 mV. The rest are searched
-# about a prediction from those two, to 0.125 mV in 4 mV half-windows, or to
-# 0.25 mV in 8 mV (prior 1, bit 3, CALEN with its own prior) and 16 mV (on the
-# ladder, on the shared input) half-windows.
-COARSE_HALVINGS = 10
-FINE_HALVINGS = 6
-WIDE_HALVINGS = 7
+# Code 16 is searched over 64 mV to 0.25 mV and code 0 over 128 mV to 0.5 mV.
+# The rest are searched about a prediction from those two, to 0.25 mV in 4 mV
+# half-windows (CALEN, bits 0 to 2, the shared input) and 8 mV ones on the
+# ladder, or to 0.5 mV in 8 mV half-windows (prior 1, bit 3, CALEN with its own
+# prior). Each halving costs about a tenth of the bench.
+COARSE_HALVINGS = 8
+FINE_HALVINGS = 5
+WIDE_HALVINGS = 6
 PROBE_HZ = 250e6
+
+# Mismatch copies, two of each schematic size, are searched to 8 mV over 128 mV,
+# which adds 2.3 mV rms of rounding to the 12 mV spread seen at tt.
+MISMATCH_SIZES = 7
+MISMATCH_HALVINGS = 4
+
+# noise estimate
+NOISE_LOW_HZ = 1e6
+NOISE_HIGH_HZ = 1e11
+NOISE_POINTS_PER_DECADE = 20
+INTEGRATION_DROP = 0.1
 
 
 class BenchError(Exception):
@@ -261,12 +275,13 @@ def partition(copies):
     return parts
 
 
-def run_stage(name, copies, run_dir, timing=False):
+def run_stage(name, copies, run_dir, timing=False, header=None):
     values, taps, delays, poles = [None] * len(copies), {}, {}, []
     for number, part in enumerate(partition(copies)):
         subset = [copies[k] for k in part]
         halvings = max(c.halvings for c in subset)
-        part_values, part_taps, part_delays, part_poles = run_deck(f"{name}{number}", subset, halvings, run_dir, timing)
+        part_values, part_taps, part_delays, part_poles = run_deck(f"{name}{number}", subset, halvings, run_dir, timing,
+                                                                   header)
         for local, k in enumerate(part):
             values[k] = part_values[local]
             if local in part_taps:
@@ -277,19 +292,29 @@ def run_stage(name, copies, run_dir, timing=False):
     return values, taps, delays, poles
 
 
-def run_deck(name, copies, halvings, run_dir, timing=False):
-    write_spiceinit(run_dir)
+def run_deck(name, copies, halvings, run_dir, timing=False, header=None):
     path = run_dir / f"{name}.sp"
-    path.write_text(deck(copies, halvings, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], timing))
-    log = run_dir / f"{name}.log"
+    path.write_text(deck(copies, halvings, header or os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                         timing))
+    status, text = run_ngspice(path, run_dir)
+    return parse_log(text, status, copies, halvings, f"{name} ({path.with_suffix('.log')})")
+
+
+def run_ngspice(path, run_dir):
+    write_spiceinit(run_dir)
+    log = path.with_suffix(".log")
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
                                 cwd=run_dir).returncode
-    return parse_log(log.read_text(), status, copies, halvings, f"{name} ({log})")
+    return status, log.read_text()
+
+
+def failed(text, status):
+    return status != 0 or bool(re.search(r"^\s*(Error|error)\b", text, re.M)) or "timestep too small" in text
 
 
 def parse_log(text, status, copies, halvings, name):
-    if status != 0 or re.search(r"^\s*(Error|error)\b", text, re.M) or "timestep too small" in text:
+    if failed(text, status):
         raise BenchError(f"{name}: ngspice failed (exit {status})")
     thresholds = {}
     for k, lo, hi in re.findall(r"^threshold (\d+) (\S+) (\S+)$", text, re.M):
@@ -345,19 +370,229 @@ def rppd_noise_ratio(run_dir):
     return float(density.group(1)) / math.sqrt(4 * 1.380649e-23 * kelvin * parallel)
 
 
+# settled taps, to centre the ladder copies' windows
+
+LADDER_TAPS = ["n7", "n6", "n5", "n4", "n3", "n2", "n1", "0", "p1", "p2", "p3", "p4", "p5", "p6", "p7"]
+
+
+def ladder_deck(header, netlist):
+    taps = " ".join(f"tap_{t}" for t in LADDER_TAPS)
+    lines = [
+        "* Albrix model bench: settled tap pairs of a cal_ladder",
+        f".include {header}",
+        f".include {netlist}",
+        "VSUP supply 0 {vdd}",
+        "VONE one 0 {vdd}",
+        "VREFP refsrc_p 0 0.88",
+        "VREFN refsrc_n 0 0.72",
+        "RREFP refsrc_p refp 10",
+        "RREFN refn refsrc_n 10",
+        f"XLAD refp refn one {taps} supply 0 cal_ladder",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    for size in range(1, SIZES):
+        lines += [f"let pair = 1000*(v(tap_p{size}) - v(tap_n{size}))", f'echo "ladder_pair_mv {size} $&pair"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def parse_ladder(text, status):
+    if failed(text, status):
+        raise BenchError("the ladder's operating point did not run")
+    pairs = {int(k): float(v) for k, v in re.findall(r"^ladder_pair_mv (\d+) (\S+)$", text, re.M)}
+    if sorted(pairs) != list(range(1, SIZES)):
+        raise BenchError(f"the ladder run gave tap pairs {sorted(pairs)}")
+    return [0.0] + [pairs[size] for size in range(1, SIZES)]
+
+
+def ladder_pairs(run_dir):
+    path = run_dir / "ladder.sp"
+    path.write_text(ladder_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    return parse_ladder(*reversed(run_ngspice(path, run_dir)))
+
+
+# mismatch: two copies of each size under the kit's mismatch models
+
+def mismatch_header(text):
+    """The corner's header with the low-voltage MOS section swapped for its mismatch twin."""
+    swapped, count = re.subn(r"^(\.lib\s+\S*cornerMOSlv\.lib\s+mos_[a-z]{2})\s*$", r"\1_mismatch", text,
+                             flags=re.M | re.I)
+    if count != 1:
+        raise BenchError("the header has no single low-voltage MOS corner to draw mismatch from")
+    return swapped
+
+
+def mismatch_copies(centres_mv):
+    """Schematic cells only, since sixteen extracted cmp_t140 copies took four minutes at tt."""
+    return [Copy(f"{cell(size)}_mismatch{n}", size, centre_mv=centres_mv[size], half_mv=64,
+                 halvings=MISMATCH_HALVINGS)
+            for size in range(MISMATCH_SIZES) for n in range(2)]
+
+
+def mismatch_sigma_mv(thresholds_mv):
+    """Offset sigma pooled over pairs of like copies, given one pair after another."""
+    values = np.asarray(thresholds_mv, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or len(values) % 2 or not np.all(np.isfinite(values)):
+        raise BenchError(f"need pairs of finite mismatch thresholds, got {thresholds_mv!r}")
+    differences = values[0::2] - values[1::2]
+    sigma = math.sqrt(float(np.mean(differences ** 2)) / 2)
+    if sigma == 0:
+        raise BenchError("the mismatch copies all decide alike, so no mismatch was drawn")
+    return sigma
+
+
+# noise estimate: the cells at their thresholds, integrating
+
+def noise_cells(centres_mv):
+    lines = ["VSUP supply 0 {vdd}", "VONE one 0 {vdd}", "VCM cm 0 0.8"]
+    lines += bias_group("n", SIZES)
+    for size, centre in enumerate(centres_mv):
+        lines += [
+            f"VIP{size} inp{size} 0 dc {0.8 + centre / 2000:.7f} ac 1",
+            f"VIN{size} inn{size} 0 dc {0.8 - centre / 2000:.7f}",
+            f"X{size} inp{size} inn{size} cm cm 0 clk_n vbn_n {code_pins(16)} dec{size} supply 0 {cell(size)}",
+        ]
+        lines += dec_load(f"dec{size}")
+    return lines
+
+
+def integration_deck(centres_mv, header, netlist):
+    """One evaluation of each size at its own threshold: integration time and the DP, DN level halfway."""
+    lines = [
+        "* Albrix model bench: integration of the eight sizes",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/tail_load.spice",
+        ".csparam vsup={vdd}",
+        "VCLK clksrc 0 pulse(0 {vdd} 0.2n 50p 50p 0.95n 2n)",
+    ] + noise_cells(centres_mv)
+    saves = " ".join(f"x{k}.dp x{k}.dn x{k}.xp x{k}.xn" for k in range(SIZES))
+    control = [
+        ".control",
+        "set num_threads=1",
+        "let half = vsup/2",
+        f"let drop = vsup*{1 - INTEGRATION_DROP}",
+        f"save clk_n {saves}",
+        "tran 5p 1.1n",
+        "meas tran edge when v(clk_n)=half rise=1",
+    ]
+    for k in range(SIZES):
+        control += [
+            f"let latch{k} = (v(x{k}.xp) + v(x{k}.xn))/2",
+            f"let drains{k} = (v(x{k}.dp) + v(x{k}.dn))/2",
+            f"meas tran end{k} when latch{k}=drop fall=1",
+            f"let window{k} = end{k} - edge",
+            f"let middle{k} = edge + window{k}/2",
+            f"meas tran level{k} find drains{k} at=middle{k}",
+            f"let window{k} = window{k}*1e12",
+            f'echo "integration {k} $&window{k} $&level{k}"',
+        ]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def parse_integration(text, status):
+    if failed(text, status):
+        raise BenchError("the integration run failed")
+    found = {int(k): (float(w), float(v)) for k, w, v in re.findall(r"^integration (\d+) (\S+) (\S+)$", text, re.M)}
+    if sorted(found) != list(range(SIZES)) or any(w <= 0 or not 0 < v < 2 for w, v in found.values()):
+        raise BenchError(f"the integration run gave {found}")
+    return [found[k] for k in range(SIZES)]
+
+
+def noise_deck(centres_mv, levels_v, header, netlist):
+    """Each size with CLK high, DP and DN held at their mid-integration level.
+
+    The holding sources take the differential drain current that the cell would
+    integrate, and noiseless current-controlled sources turn it into the .noise
+    output. Inductors keep the latch nodes at their reset level for the
+    operating point and leave them free in the sweep.
+    """
+    lines = [
+        "* Albrix model bench: input noise of the eight sizes while integrating",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/tail_load.spice",
+        "VCLK clksrc 0 {vdd}",
+    ] + noise_cells(centres_mv)
+    for k, level in enumerate(levels_v):
+        lines += [
+            f"VHP{k} x{k}.dp 0 {level:.5f}", f"VHN{k} x{k}.dn 0 {level:.5f}",
+            f"HP{k} sp{k} 0 VHP{k} 1", f"HN{k} sn{k} 0 VHN{k} 1",
+        ] + [f"L{node}{k} x{k}.{node} supply 1" for node in ("xp", "xn", "outp", "outn")]
+    control = [".control", "set num_threads=1", "op"]
+    for k in range(SIZES):
+        control += [
+            f"noise v(sp{k},sn{k}) vip{k} dec {NOISE_POINTS_PER_DECADE} {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}",
+            f"setplot noise{2 * k + 1}",
+            f"wrdata noise{k}.txt onoise_spectrum inoise_spectrum",
+        ]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def read_spectrum(path):
+    """Frequency, output density and input-referred density from a wrdata file."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise BenchError(f"{path}: {err}") from err
+    if rows.shape[1] != 4 or rows.shape[0] < 2 or not np.allclose(rows[:, 0], rows[:, 2]):
+        raise BenchError(f"{path}: not a noise spectrum")
+    return rows[:, 0], rows[:, 1], rows[:, 3]
+
+
+def integrated_noise_mv(frequencies, output_density, input_density, window_s):
+    """rms input noise of a decision that integrates over window_s.
+
+    The output density is the differential drain current that DP and DN
+    integrate. Weighted by the window's |sinc|^2 and referred to the input by
+    the gain at the lowest frequency, where the input network passes the signal whole.
+    """
+    f, out, inp = (np.asarray(a, dtype=float) for a in (frequencies, output_density, input_density))
+    if not (f.ndim == 1 and len(f) >= 2 and f.shape == out.shape == inp.shape):
+        raise BenchError("noise spectra of unequal or too short length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(out)) and np.all(np.isfinite(inp))):
+        raise BenchError("a noise spectrum is not finite")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0 or np.any(out <= 0) or np.any(inp <= 0):
+        raise BenchError("a noise spectrum is not positive and rising in frequency")
+    if not (window_s > 0 and math.isfinite(window_s)):
+        raise BenchError(f"integration window {window_s!r}")
+    gain = out[0] / inp[0]
+    weighted = out ** 2 * np.sinc(f * window_s) ** 2
+    power = float(np.sum((weighted[1:] + weighted[:-1]) / 2 * np.diff(f)))
+    return 1000 * math.sqrt(power) / gain
+
+
+def noise_estimate(centres_mv, run_dir):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    path = run_dir / "integration.sp"
+    path.write_text(integration_deck(centres_mv, header, netlist))
+    windows = parse_integration(*reversed(run_ngspice(path, run_dir)))
+    path = run_dir / "noise.sp"
+    path.write_text(noise_deck(centres_mv, [level for _, level in windows], header, netlist))
+    status, text = run_ngspice(path, run_dir)
+    if failed(text, status):
+        raise BenchError(f"the noise run failed ({path.with_suffix('.log')})")
+    sigmas = []
+    for k, (window_ps, _) in enumerate(windows):
+        sigmas.append(integrated_noise_mv(*read_spectrum(run_dir / f"noise{k}.txt"), window_ps * 1e-12))
+    return windows, sigmas
+
+
 # parameters from the two stages
 
 def coarse_copies():
     copies = []
     for size in range(SIZES):
-        copies.append(Copy(f"{cell(size)}_16", size, centre_mv=20 * size + 2, half_mv=64,
+        copies.append(Copy(f"{cell(size)}_16", size, centre_mv=20 * size + 2, half_mv=32,
                            halvings=COARSE_HALVINGS))
         copies.append(Copy(f"{cell(size)}_0", size, code=0, centre_mv=20 * size - 64, half_mv=64,
                            halvings=COARSE_HALVINGS))
     return copies
 
 
-def fine_copies(coarse):
+def fine_copies(coarse, tap_pairs_mv=None):
+    pairs = tap_pairs_mv or [20.0 * size for size in range(SIZES)]
     copies = []
     for size in range(SIZES):
         at16, at0 = coarse[2 * size], coarse[2 * size + 1]
@@ -370,9 +605,8 @@ def fine_copies(coarse):
             copies.append(Copy(f"{cell(size)}_{code}", size, code=code, centre_mv=at16 + step * 2 ** bit,
                                half_mv=4 if bit < 3 else 8))
         copies.append(Copy(f"{cell(size)}_ladder", size, prior=None, calen=1, kind="ladder",
-                           centre_mv=at16 - step / 2 - 20 * size, half_mv=16, halvings=WIDE_HALVINGS))
-    copies.append(Copy("cmp_t140_shared", 7, kind="shared", centre_mv=coarse[14], half_mv=16,
-                       halvings=WIDE_HALVINGS))
+                           centre_mv=at16 - step / 2 - pairs[size], half_mv=8, halvings=WIDE_HALVINGS))
+    copies.append(Copy("cmp_t140_shared", 7, kind="shared", centre_mv=coarse[14], half_mv=4))
     return copies
 
 
@@ -405,6 +639,7 @@ def parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays):
         "ladder_gain_error": 1 - pair7 / 140.0,
         "shared_kick_mv": by_name["cmp_t140_shared"] - by_name["cmp_t140_16"],
         "sampling_offset_ps": [d - mean for d in offsets],
+        "tap_pairs_mv": [taps[ladder_index[size]][1] for size in range(SIZES)],
     }
 
 
@@ -414,32 +649,44 @@ def main():
     print(f"rppd_noise_ratio = {noise_ratio:.4f}")
     coarse_list = coarse_copies()
     coarse, _, delays, _ = run_stage("coarse", coarse_list, run_dir, timing=True)
-    fine_list = fine_copies(coarse)
+    fine_list = fine_copies(coarse, ladder_pairs(run_dir))
     fine, taps, _, poles = run_stage("fine", fine_list, run_dir)
     table = parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays)
     table["input_pole_hz"] = poles[0]
+
+    # mismatch spread and noise
+    header = run_dir / "header_mismatch.spice"
+    header.write_text(mismatch_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+    spread, _, _, _ = run_stage("mismatch", mismatch_copies(coarse[0::2]), run_dir, header=str(header))
+    table["mismatch_sigma_mv"] = mismatch_sigma_mv(spread)
+    windows, noise = noise_estimate(coarse[0::2], run_dir)
+    table["noise_sigma_mv"] = max(noise)
     table["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (run_dir / "model_parameters.json").write_text(json.dumps(table, indent=1) + "\n")
 
     parameters = model.parameters_from_dict(table)
-    result = model.evaluate(parameters)
+    result = model.evaluate(parameters, int(os.environ.get("SIGNOFF_SEED") or 1))
     for key, size in table["sizes"].items():
         print(f"model: {key} base {size['base_mv'][0]:.3f} {size['base_mv'][1]:.3f} weights "
               + " ".join(f"{w:.3f}" for w in size["weights_mv"])
               + f" calen {size['calen_shift_mv']:.3f} tap kick {size['tap_kick_mv']:.3f}")
+    print("model: tap pairs mv " + " ".join(f"{pair:.3f}" for pair in table["tap_pairs_mv"]))
+    print("model: mismatch thresholds mv, in pairs from cmp_t000 " + " ".join(f"{x:.2f}" for x in spread))
+    for key, (window_ps, level), sigma in zip(table["sizes"], windows, noise):
+        print(f"model: {key} integrates {window_ps:.1f} ps about {level:.3f} V, noise estimate {sigma:.4f} mV rms")
     print(f"model: trim codes {' '.join(str(c) for c in result['trim_codes'])}")
     print(f"model: levels_mv {' '.join(f'{x:.2f}' for x in result['levels_mv'])}")
     print("model: sampling offsets ps " + " ".join(f"{d:.2f}" for d in table["sampling_offset_ps"]))
-    print("model: decision noise left out, since there is no .noise estimate of the comparator yet")
     print(f"ladder_gain_error_pct = {100 * table['ladder_gain_error']:.4f}")
     print(f"shared_kick_mv = {table['shared_kick_mv']:.4f}")
     print(f"input_pole_mhz = {table['input_pole_hz'] / 1e6:.1f}")
+    print(f"mismatch_sigma_mv = {table['mismatch_sigma_mv']:.4f}")
+    print(f"noise_mv = {table['noise_sigma_mv']:.4f}")
     print(f"cal_sat = {result['cal_sat']}")
     print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
     print(f"inl_lsb = {result['inl_lsb']:.4f}")
     print(f"enob_sine_bench = {result['enob_sine_bench']:.4f}")
     print(f"enob = {result['enob']:.4f}")
-
 
 if __name__ == "__main__":
     try:

@@ -317,7 +317,7 @@ def test_bench_reads_its_log():
     (log_of([5.0, -60.0]), 1),
     (log_of([5.0]), 0),
     ("Error: no such vector\n" + log_of([5.0, -60.0]), 0),
-    (log_of([65.9375, -60.0]), 0),
+    (log_of([33.9375, -60.0]), 0),
     (log_of([5.0, -127.9375]), 0),
     ("", 0),
 ])
@@ -352,3 +352,202 @@ def test_decks_hold_fifteen_tails_a_bias():
         stand_ins = sum(1 for line in text.splitlines() if line.startswith("XL_"))
         biases = sum(1 for line in text.splitlines() if line.startswith("XBIAS_"))
         assert comparators + stand_ins == 15 * biases
+
+
+# measured tap pairs
+
+def test_search_follows_the_measured_tap_pairs():
+    # Pair 5 sits 8 mV wide, so comparators 12 and 2 convert 8 mV out and the
+    # steps on either side are 28 and 12 mV.
+    pairs = [20.0 * size for size in range(m.SIZES)]
+    pairs[5] += 8.0
+    parameters = ideal(step_mv=1.0, calen_mv=0.5, tap_pairs_mv=pairs)
+    assert m.own_tap_mv(parameters, 12) == pytest.approx(108.0)
+    assert m.own_tap_mv(parameters, 2) == pytest.approx(108.0)
+    result = m.evaluate(parameters)
+    assert result["cal_sat"] == 0
+    assert result["levels_mv"][12] == pytest.approx(108.0, abs=0.6)
+    assert result["levels_mv"][2] == pytest.approx(-108.0, abs=0.6)
+    assert result["dnl_lsb"] == pytest.approx(0.4, abs=0.05)
+    assert result["inl_lsb"] == pytest.approx(0.4, abs=0.05)
+
+
+def test_without_tap_pairs_the_gain_error_sets_the_taps():
+    parameters = ideal(ladder_gain_error=0.05)
+    assert m.own_tap_mv(parameters, 0) == pytest.approx(133.0)
+    assert m.own_tap_mv(parameters, 14) == pytest.approx(133.0)
+
+
+@pytest.mark.parametrize("pairs", [[0.0] * 7, [0.0] * 7 + [math.nan], [0.0] * 7 + ["140"], 140.0])
+def test_garbled_tap_pairs_fail(pairs):
+    with pytest.raises(m.ModelError):
+        m.parameters_from_dict(table(tap_pairs_mv=pairs))
+
+
+def test_calibration_takes_a_mismatch_offset_out():
+    # +15 mV on comparator 12 and -13 mV on comparator 3, each in its own
+    # frame: the searches move them back to within half a 4 mV step of their taps.
+    parameters = ideal(offset_mv=10.0)
+    offsets = np.zeros(m.COMPARATORS)
+    offsets[12], offsets[3] = 15.0, -13.0
+    codes, saturated = m.calibrate(parameters, offsets)
+    assert not saturated
+    assert codes[12] == 13 - 4 and codes[3] == 13 + 3
+    levels = m.Converter(parameters, codes, offsets).transition_levels_mv()
+    assert levels[12] == pytest.approx(100.0, abs=2.1)
+    assert levels[3] == pytest.approx(-80.0, abs=2.1)
+    untrimmed = m.Converter(parameters, [13] * m.COMPARATORS, offsets).transition_levels_mv()
+    assert untrimmed[12] == pytest.approx(115.0, abs=0.1)
+    assert untrimmed[3] == pytest.approx(-67.0, abs=0.1)
+
+
+def test_offsets_are_drawn_with_the_given_sigma():
+    parameters = ideal(mismatch_sigma_mv=12.0)
+    offsets = np.concatenate([m.draw_offsets(parameters, np.random.default_rng(seed)) for seed in range(200)])
+    assert np.std(offsets) == pytest.approx(12.0, rel=0.05)
+    assert not np.any(m.draw_offsets(ideal(), np.random.default_rng(1)))
+
+
+# bench: ladder, mismatch and noise arithmetic
+
+def test_ladder_windows_sit_on_the_measured_pairs():
+    coarse = [20.0 * s + d for s in range(m.SIZES) for d in (2, -62)]
+    pairs = [0.0, 12.8, 25.6, 38.4, 51.2, 121.6, 134.4, 147.2]
+    ladder = [c for c in bench.fine_copies(coarse, pairs) if c.kind == "ladder"]
+    step = 64 / 16
+    assert [c.centre_mv for c in ladder] == pytest.approx([20 * s + 2 - step / 2 - pairs[s] for s in range(m.SIZES)])
+    nominal = [c for c in bench.fine_copies(coarse) if c.kind == "ladder"]
+    assert nominal[5].centre_mv == pytest.approx(102 - step / 2 - 100)
+
+
+def test_bench_passes_the_tap_pairs_on():
+    parameters = ideal(ladder_gain_error=0.02)
+    recovered = bench.parameters_from_runs(*synthetic_runs(parameters))
+    assert recovered["tap_pairs_mv"] == pytest.approx([20 * s * 0.98 for s in range(m.SIZES)])
+    assert m.parameters_from_dict(recovered).tap_pairs_mv[7] == pytest.approx(137.2)
+
+
+def test_bench_reads_the_ladder_pairs():
+    text = "".join(f"ladder_pair_mv {s} {20.1 * s:.3f}\n" for s in range(1, m.SIZES))
+    assert bench.parse_ladder(text, 0) == pytest.approx([0.0] + [20.1 * s for s in range(1, m.SIZES)])
+    with pytest.raises(bench.BenchError):
+        bench.parse_ladder(text, 1)
+    with pytest.raises(bench.BenchError):
+        bench.parse_ladder(text.replace("ladder_pair_mv 4", "ladder_pair_mv x"), 0)
+
+
+HEADER = """* ss_cold
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
+.option seed=1 method=gear reltol=1e-4
+"""
+
+
+def test_mismatch_header_swaps_the_low_voltage_section_only():
+    swapped = bench.mismatch_header(HEADER)
+    assert "cornerMOSlv.lib mos_ss_mismatch\n" in swapped
+    assert "cornerMOShv.lib mos_ss\n" in swapped
+    assert "seed=1" in swapped
+
+
+@pytest.mark.parametrize("text", [
+    HEADER.replace("cornerMOSlv", "cornerMOSxx"),
+    HEADER + HEADER,
+    bench.mismatch_header(HEADER),
+    "",
+])
+def test_mismatch_header_refuses_an_unknown_header(text):
+    with pytest.raises(bench.BenchError):
+        bench.mismatch_header(text)
+
+
+def test_mismatch_sigma_is_pooled_over_pairs():
+    # differences -4 and 2 mV: variance of one copy (16 + 4) / 2 / 2
+    assert bench.mismatch_sigma_mv([10.0, 14.0, 0.0, -2.0]) == pytest.approx(math.sqrt(5.0))
+    assert bench.mismatch_sigma_mv([14.0, 10.0, -2.0, 0.0]) == pytest.approx(math.sqrt(5.0))
+    assert bench.mismatch_sigma_mv([110.0, 114.0, 0.0, -2.0]) == pytest.approx(math.sqrt(5.0))
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0], [1.0, math.nan], [5.0, 5.0, 7.0, 7.0], [], None])
+def test_mismatch_sigma_refuses_bad_thresholds(values):
+    with pytest.raises(bench.BenchError):
+        bench.mismatch_sigma_mv(values)
+
+
+def test_mismatch_copies_are_schematic_pairs():
+    copies = bench.mismatch_copies([20.0 * s for s in range(m.SIZES)])
+    assert [c.size for c in copies] == [s for s in range(bench.MISMATCH_SIZES) for _ in range(2)]
+    assert all(c.kind == "fixture" and c.code == 16 and c.prior == 0 for c in copies)
+    assert 7 not in [c.size for c in copies]
+
+
+WHITE = np.logspace(6, 11, 101)
+
+
+def test_white_noise_over_an_integration_window():
+    # 10 nV/rtHz at the input integrated over 100 ps: sigma^2 = S / (2 T)
+    output = np.full(WHITE.size, 2e-3 * 1e-8)
+    sigma = bench.integrated_noise_mv(WHITE, output, np.full(WHITE.size, 1e-8), 100e-12)
+    assert sigma == pytest.approx(1e-8 * math.sqrt(0.5 / 100e-12) * 1e3, rel=0.01)
+    longer = bench.integrated_noise_mv(WHITE, output, np.full(WHITE.size, 1e-8), 200e-12)
+    assert longer == pytest.approx(sigma / math.sqrt(2), rel=0.01)
+
+
+def test_noise_is_referred_by_the_low_frequency_gain():
+    # The gain falls tenfold above 10 GHz; the output noise there must not be
+    # referred through the smaller gain.
+    output = np.full(WHITE.size, 1e-11)
+    falling = np.where(WHITE > 1e10, 1e-7, 1e-8)
+    assert bench.integrated_noise_mv(WHITE, output, falling, 100e-12) == pytest.approx(
+        bench.integrated_noise_mv(WHITE, output, np.full(WHITE.size, 1e-8), 100e-12))
+
+
+@pytest.mark.parametrize("damage", [
+    lambda f, o, i: (f[::-1], o, i),
+    lambda f, o, i: (f, o[:-1], i),
+    lambda f, o, i: (f, np.where(f > 1e9, np.nan, o), i),
+    lambda f, o, i: (f, o, np.zeros_like(i)),
+    lambda f, o, i: (f[:1], o[:1], i[:1]),
+])
+def test_noise_refuses_garbled_spectra(damage):
+    spectra = damage(WHITE, np.full(WHITE.size, 1e-11), np.full(WHITE.size, 1e-8))
+    with pytest.raises(bench.BenchError):
+        bench.integrated_noise_mv(*spectra, 100e-12)
+
+
+@pytest.mark.parametrize("window", [0.0, -1e-10, math.nan])
+def test_noise_refuses_a_bad_window(window):
+    with pytest.raises(bench.BenchError):
+        bench.integrated_noise_mv(WHITE, np.full(WHITE.size, 1e-11), np.full(WHITE.size, 1e-8), window)
+
+
+def test_bench_reads_a_spectrum(tmp_path):
+    path = tmp_path / "noise0.txt"
+    path.write_text("".join(f" {f:.6e} 1.0e-11 {f:.6e} 1.0e-08\n" for f in WHITE))
+    frequencies, output, inputs = bench.read_spectrum(path)
+    assert frequencies == pytest.approx(WHITE)
+    assert output[0] == pytest.approx(1e-11) and inputs[-1] == pytest.approx(1e-8)
+    path.write_text("1e6 1e-11\n1e7 1e-11\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_spectrum(path)
+    with pytest.raises(bench.BenchError):
+        bench.read_spectrum(tmp_path / "missing.txt")
+
+
+def test_bench_reads_the_integration_run():
+    text = "".join(f"integration {k} {250 + k:.1f} 0.93\n" for k in range(m.SIZES))
+    windows = bench.parse_integration(text, 0)
+    assert windows[7] == pytest.approx((257.0, 0.93))
+    with pytest.raises(bench.BenchError):
+        bench.parse_integration(text.replace("integration 3 253.0", "integration 3 -1"), 0)
+    with pytest.raises(bench.BenchError):
+        bench.parse_integration(text, 1)
+
+
+def test_noise_deck_holds_each_size_and_sweeps_its_own_source():
+    levels = [0.9 + 0.01 * k for k in range(m.SIZES)]
+    text = bench.noise_deck([20.0 * s for s in range(m.SIZES)], levels, "header.spice", "cells.spice")
+    assert "VHP3 x3.dp 0 0.93000" in text and "VHN3 x3.dn 0 0.93000" in text
+    assert "noise v(sp7,sn7) vip7 dec 20 1e+06 1e+11" in text
+    assert "setplot noise15" in text
+    assert "VIP7 inp7 0 dc 0.8700000 ac 1" in text
