@@ -24,7 +24,8 @@ BIT_CODES = (17, 18, 20, 24, 0)
 # The rest are searched about a prediction from those two, to 0.25 mV in 4 mV
 # half-windows (CALEN, bits 0 to 2, the shared input) and 8 mV ones on the
 # ladder, or to 0.5 mV in 8 mV half-windows (prior 1, bit 3, CALEN with its own
-# prior). Each halving costs about a tenth of the bench.
+# prior). Each halving costs roughly a tenth of the bench, the last ones most,
+# because their copies sit closest to threshold.
 COARSE_HALVINGS = 8
 FINE_HALVINGS = 5
 WIDE_HALVINGS = 6
