@@ -18,8 +18,13 @@ SIZES = 8
 BITS = 5
 MID_CODE = 16
 TOP_CODE = 2 ** BITS - 1
-SKIPPED = 2
-VOTES = 3
+# The logic holds a trial code for six evaluations and votes on the second to
+# fourth. The first still carries the previous code's trim through the
+# pipeline, and the last two only set the prior for the next code.
+EVALUATIONS = 6
+VOTED = (1, 2, 3)
+# evaluations at code 16 on the settled taps before bit 4, the logic's N_SETTLE
+SETTLE_EVALUATIONS = 26
 
 SAMPLE_RATE_HZ = 500e6
 SINE_SAMPLES = 128
@@ -193,16 +198,17 @@ def search(parameters, comparator, offset_mv=0.0, rng=None):
         return int(tap + noise > calibration_threshold_mv(size, code, prior) + offset_mv)
 
     code = MID_CODE
-    prior = decide(code, 0)
+    prior = 0
+    for _ in range(SETTLE_EVALUATIONS):
+        prior = decide(code, prior)
     for bit in reversed(range(BITS)):
         code |= 1 << bit
-        for _ in range(SKIPPED):
-            prior = decide(code, prior)
         ones = 0
-        for _ in range(VOTES):
+        for k in range(EVALUATIONS):
             prior = decide(code, prior)
-            ones += prior
-        if 2 * ones < VOTES:
+            if k in VOTED:
+                ones += prior
+        if 2 * ones < len(VOTED):
             code &= ~(1 << bit)
     return code, code in (0, TOP_CODE)
 

@@ -252,7 +252,7 @@ def test_missing_or_garbled_output_is_refused(text):
         bench.parse_output(text)
 
 
-# listed miss: the model's search against the RTL's
+# the model's search against the RTL's, where decisions alternate
 
 def band_case(path):
     """ff_cold's parameter set, with comparator 7's tap midway between its thresholds after a 0 and after a 1 at code 15."""
@@ -270,8 +270,6 @@ def band_case(path):
     return path
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the model's search votes on other decisions than the RTL's (logic note, the model's search)")
 def test_rtl_search_ends_where_the_model_does_with_alternating_decisions(tmp_path, capsys):
     status = bench.main(["--cases", str(band_case(tmp_path / "cases.json")), "--out", str(tmp_path / "run")])
     output = capsys.readouterr().out

@@ -110,16 +110,16 @@ class Sequence:
         return self.values.pop(0)
 
 
-def test_search_keeps_a_bit_on_two_votes_of_three_and_skips_two():
+def test_search_votes_on_the_second_to_fourth_of_six_decisions():
     # Every threshold sits 1 mV above the tap, so a decision is 1 only with +5 mV of noise.
     parameters = ideal(offset_mv=1.0, step_mv=1e-4, calen_mv=0.0)
     parameters.noise_sigma_mv = 1.0
-    first = [0.0]
-    bit4 = [0.0, 0.0, 5.0, 5.0, -5.0]
-    bit3 = [5.0, 5.0, -5.0, -5.0, 5.0]
-    rest = [0.0] * 15
-    sequence = Sequence(first + bit4 + bit3 + rest)
-    assert m.search(parameters, 14, rng=sequence) == (16, False)
+    settle = [0.0] * m.SETTLE_EVALUATIONS
+    bit4 = [5.0, 0.0, 5.0, 0.0, 5.0, 5.0]
+    bit3 = [0.0, 5.0, 5.0, 0.0, 0.0, 0.0]
+    rest = [0.0] * 18
+    sequence = Sequence(settle + bit4 + bit3 + rest)
+    assert m.search(parameters, 14, rng=sequence) == (8, False)
     assert not sequence.values
 
 

@@ -260,7 +260,9 @@ apart every time (15 against 14 at code 15). With mismatch a cell lands in such
 a band now and then, so the model's own search at ff_cold will sometimes miss
 the transistor search by a code for this reason alone.
 
-The code-15 case stays in the logic bench's tests as an expected failure and
-in the pending list. The fix belongs in the model: its search should take six
-decisions at each code with the second to fourth as votes, and the settling
-wait at code 16 before bit 4.
+The model's search now takes six decisions at each code with the second to
+fourth as votes, after 26 decisions at code 16, and the code-15 case passes as
+an ordinary test (``tests/test_logic_bench.py``). The logic bench gave 0
+failures and 0 unknown outputs after the change (``signoff sim
+signoff/albrix.toml logic --corner tt -j 1`` on main after the merge of the
+model's noise and mismatch).
