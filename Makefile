@@ -19,7 +19,7 @@ unit:
 # generated netlists and tables are committed; check they match their scripts
 # (untracked counts as changed)
 GENERATED := cells/albrix_adc.spice benches/adc_harness.spice \
-  benches/ramp_table.sv benches/sine_table.sv benches/residual_window.sv
+  benches/ramp_table.sv benches/sine_table.sv benches/residual_window.sv benches/agreement_table.sv
 
 generated:
 	$(PYTHON) cells/albrix_adc.py && $(PYTHON) benches/adc_harness.py && $(PYTHON) benches/stimulus.py

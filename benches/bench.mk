@@ -8,7 +8,8 @@ SEARCH_SOURCES := benches/residual_window.sv benches/residual_search.sv benches/
 
 .PHONY: bench-cosim bench-test
 
-bench-cosim: $(BENCH_BUILD)/ramp_cosim.vvp $(BENCH_BUILD)/sine_cosim.vvp $(BENCH_BUILD)/residual_cosim.vvp
+bench-cosim: $(BENCH_BUILD)/ramp_cosim.vvp $(BENCH_BUILD)/sine_cosim.vvp $(BENCH_BUILD)/residual_cosim.vvp \
+  $(BENCH_BUILD)/agreement_cosim.vvp
 
 $(BENCH_BUILD)/%_cosim.vvp: benches/%_table.sv $(PLAYER_SOURCES) rtl/albrix_cosim.sv $(RTL_SOURCES) | rtl-check-pdk
 	@mkdir -p $(@D)

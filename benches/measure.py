@@ -138,6 +138,49 @@ def worst_transition_error(levels, lsb, centre_code=8, transitions=None):
     return max(abs(level - (k - centre_code) * lsb) for k, level in levels.items())
 
 
+def largest_gap(reference, measured, transitions):
+    """Largest |reference - measured| over the given transitions, and the transition where it is.
+
+    Both are dicts of levels by transition; every listed transition needs a level in both.
+    """
+    transitions = list(transitions)
+    if not transitions:
+        raise MeasureError("no transition to compare")
+    missing = [k for k in transitions if k not in reference or k not in measured]
+    if missing:
+        raise MeasureError(f"no level to compare for transition {', '.join(map(str, missing))}")
+    gaps = {}
+    for k in transitions:
+        gap = abs(float(reference[k]) - float(measured[k]))
+        if not math.isfinite(gap):
+            raise MeasureError(f"transition {k} has a level that is not a number")
+        gaps[k] = gap
+    worst = max(gaps, key=gaps.get)
+    return gaps[worst], worst
+
+
+def matching_codes(first, second):
+    """How many positions of two code lists hold the same code."""
+    first, second = list(first), list(second)
+    if not first or len(first) != len(second):
+        raise MeasureError(f"code lists of {len(first)} and {len(second)} cannot be compared")
+    return sum(1 for a, b in zip(first, second) if int(a) == int(b))
+
+
+def held_codes(time, bit_waves, vdd, instants):
+    """Code of each bus at every instant, which must be the same at all of them.
+
+    bit_waves holds one list of waves a bus, least significant bit first.
+    """
+    result = []
+    for n, bits in enumerate(bit_waves):
+        codes = bits_to_codes([sample_at(time, wave, instants) for wave in bits], vdd)
+        if np.any(codes != codes[0]):
+            raise MeasureError(f"bus {n} changes between the sample instants: {codes.tolist()}")
+        result.append(int(codes[0]))
+    return result
+
+
 def match_schedule(sampled, schedule, tolerance):
     """Index of the sample at which the scheduled inputs begin, all of them in order.
 

@@ -22,16 +22,21 @@ def window_delays(time, waves, vdd):
                               start, time[-1])
 
 
-def ramp_record(time, waves, vdd):
-    """Input at each ramp evaluation and the code that it gave."""
+def ramp_record(time, waves, vdd, steps=None, points=None):
+    """Input at each ramp evaluation and the code that it gave.
+
+    steps and points are the schedule's lead-in and ramp, by default those of the ramp bench.
+    """
+    steps = stimulus.ramp_steps() if steps is None else steps
+    points = stimulus.ramp_points() if points is None else points
     start = measure.calibrated_start(time, waves["cal_done"], waves["cal_sat"], vdd)
     evaluations = measure.rising_edges(time, waves["clka"], 0.5 * vdd)
     evaluations = evaluations[evaluations >= start]
     sampled = 1e3 * (measure.sample_at(time, waves["inp"], evaluations)
                      - measure.sample_at(time, waves["inn"], evaluations))
-    first = measure.match_schedule(sampled, stimulus.ramp_schedule(), SCHEDULE_TOLERANCE_MV)
-    first += len(stimulus.ramp_steps())
-    count = len(stimulus.ramp_points())
+    first = measure.match_schedule(sampled, list(steps) + list(points), SCHEDULE_TOLERANCE_MV)
+    first += len(steps)
+    count = len(points)
     ramp_edges = evaluations[first:first + count]
     inputs = sampled[first:first + count]
 

@@ -35,6 +35,14 @@ INNER_WINDOW_MV = (-7.5, 7.0)
 OUTER_WINDOW_MV = (-8.0, 16.0)
 SPARE_MV = 161.5
 
+# agreement ramp
+# A 1 mV step in a window about every nominal level. The windows hold every
+# level that the 2 mV ramp found at tt in the CI run of 934d32b (1.25 mV below
+# to 2.75 mV above nominal) with a step to spare, and keep the run near 25
+# minutes. A level outside its window leaves the bench without a figure.
+AGREEMENT_STEP_MV = 1.0
+AGREEMENT_WINDOW_MV = (-3.0, 4.0)
+
 # sine
 SINE_SAMPLES = 128
 
@@ -79,14 +87,14 @@ def ramp_points():
     return points
 
 
-def grid_above(mv):
-    steps = -(-(mv - RAMP_PHASE_MV) // RAMP_STEP_MV)
-    return RAMP_PHASE_MV + steps * RAMP_STEP_MV
+def grid_above(mv, step=RAMP_STEP_MV):
+    steps = -(-(mv - RAMP_PHASE_MV) // step)
+    return RAMP_PHASE_MV + steps * step
 
 
-def grid_below(mv):
-    steps = (mv - RAMP_PHASE_MV) // RAMP_STEP_MV
-    return RAMP_PHASE_MV + steps * RAMP_STEP_MV
+def grid_below(mv, step=RAMP_STEP_MV):
+    steps = (mv - RAMP_PHASE_MV) // step
+    return RAMP_PHASE_MV + steps * step
 
 
 def ramp_steps():
@@ -97,6 +105,18 @@ def ramp_steps():
 def ramp_schedule():
     """Every input of the ramp bench after CAL_DONE, in order."""
     return ramp_steps() + ramp_points()
+
+
+def agreement_points():
+    """Rising inputs in mV of the agreement ramp, window after window."""
+    points = []
+    for k in range(1, COMPARATORS + 1):
+        low, high = (nominal_mv(k) + edge for edge in AGREEMENT_WINDOW_MV)
+        point = grid_above(low, AGREEMENT_STEP_MV)
+        while point <= high:
+            points.append(point)
+            point += AGREEMENT_STEP_MV
+    return points
 
 
 def search_low_mv():
@@ -153,6 +173,7 @@ def sv_code(code):
 
 def main():
     (HERE / "ramp_table.sv").write_text(table_module(ramp_schedule(), -STEP_MV, "ramp bench"))
+    (HERE / "agreement_table.sv").write_text(table_module(agreement_points(), -STEP_MV, "agreement bench"))
     # the sine bench drives its own source and uses the table only for its length
     (HERE / "sine_table.sv").write_text(table_module([0.0] * SINE_SAMPLES, 0.0, "sine bench"))
     (HERE / "residual_window.sv").write_text(search_package())

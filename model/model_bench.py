@@ -288,9 +288,13 @@ def run_deck(name, copies, halvings, run_dir, timing=False):
     return parse_log(log.read_text(), status, copies, halvings, f"{name} ({log})")
 
 
-def parse_log(text, status, copies, halvings, name):
+def check_run(text, status, name):
     if status != 0 or re.search(r"^\s*(Error|error)\b", text, re.M) or "timestep too small" in text:
         raise BenchError(f"{name}: ngspice failed (exit {status})")
+
+
+def parse_log(text, status, copies, halvings, name):
+    check_run(text, status, name)
     thresholds = {}
     for k, lo, hi in re.findall(r"^threshold (\d+) (\S+) (\S+)$", text, re.M):
         thresholds[int(k)] = (float(lo), float(hi))
@@ -408,10 +412,8 @@ def parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays):
     }
 
 
-def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    noise_ratio = rppd_noise_ratio(run_dir)
-    print(f"rppd_noise_ratio = {noise_ratio:.4f}")
+def measure_parameters(run_dir):
+    """The model's parameters at this corner from both stages of block runs, also kept in run_dir."""
     coarse_list = coarse_copies()
     coarse, _, delays, _ = run_stage("coarse", coarse_list, run_dir, timing=True)
     fine_list = fine_copies(coarse)
@@ -420,6 +422,14 @@ def main():
     table["input_pole_hz"] = poles[0]
     table["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (run_dir / "model_parameters.json").write_text(json.dumps(table, indent=1) + "\n")
+    return table
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    noise_ratio = rppd_noise_ratio(run_dir)
+    print(f"rppd_noise_ratio = {noise_ratio:.4f}")
+    table = measure_parameters(run_dir)
 
     parameters = model.parameters_from_dict(table)
     result = model.evaluate(parameters)
