@@ -4,7 +4,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 
-.PHONY: all test unit generated rtl layout layout-png signoff sine model pending tables crossings flow flow-bench clean
+.PHONY: all test unit generated rtl layout layout-png signoff sine model agreement pending tables crossings flow flow-bench clean
 
 all: rtl
 
@@ -33,6 +33,10 @@ sine: rtl
 # model figures at typical from the model bench's block runs
 model: layout
 	signoff sim signoff/albrix.toml model --corner tt -j 1 --out build/signoff/model_tt
+
+# the model against the whole converter's fine ramp at typical, on two cores
+agreement: rtl layout
+	signoff sim signoff/albrix.toml agreement --corner tt -j 2 --out build/signoff/ag_tt
 
 # drawn comparator
 layout: build/layout/cmp_t140.gds

@@ -36,12 +36,15 @@ OUTER_WINDOW_MV = (-8.0, 16.0)
 SPARE_MV = 161.5
 
 # agreement ramp
-# A 1 mV step in a window about every nominal level. The windows hold every
-# level that the 2 mV ramp found at tt in the CI run of 934d32b (1.25 mV below
-# to 2.75 mV above nominal) with a step to spare, and keep the run near 25
-# minutes. A level outside its window leaves the bench without a figure.
+# A 1 mV step in a window about every nominal level. A search that lands one
+# code away from its neighbours' moves a level by a step of about 4 mV, and
+# at tt both outer comparators do, so their windows reach 8.25 mV inward. The
+# inner windows hold every inner level of the first agreement run (2.25 mV
+# below to 2.75 mV above nominal) with a step to spare. The run stays under
+# 30 minutes, and a level outside its window leaves the bench without a figure.
 AGREEMENT_STEP_MV = 1.0
-AGREEMENT_WINDOW_MV = (-3.0, 4.0)
+AGREEMENT_WINDOW_MV = (-3.5, 4.0)
+AGREEMENT_OUTER_WINDOW_MV = (-9.0, 3.0)
 
 # sine
 SINE_SAMPLES = 128
@@ -107,11 +110,23 @@ def ramp_schedule():
     return ramp_steps() + ramp_points()
 
 
+def agreement_windows():
+    """(low, high) input span in mV of each transition's window on the agreement ramp."""
+    windows = []
+    for k in range(1, COMPARATORS + 1):
+        low, high = AGREEMENT_WINDOW_MV
+        if k == 1:
+            low, high = -AGREEMENT_OUTER_WINDOW_MV[1], -AGREEMENT_OUTER_WINDOW_MV[0]
+        elif k == COMPARATORS:
+            low, high = AGREEMENT_OUTER_WINDOW_MV
+        windows.append((nominal_mv(k) + low, nominal_mv(k) + high))
+    return windows
+
+
 def agreement_points():
     """Rising inputs in mV of the agreement ramp, window after window."""
     points = []
-    for k in range(1, COMPARATORS + 1):
-        low, high = (nominal_mv(k) + edge for edge in AGREEMENT_WINDOW_MV)
+    for low, high in agreement_windows():
         point = grid_above(low, AGREEMENT_STEP_MV)
         while point <= high:
             points.append(point)

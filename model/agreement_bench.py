@@ -119,9 +119,14 @@ def main():
     print(f"codes_reproduced = {measure.matching_codes(trims, own)}")
 
 
-if __name__ == "__main__":
+def run():
     try:
         main()
     except (model_bench.BenchError, model.ModelError, measure.MeasureError) as err:
         print(f"agreement: no figure: {err}")
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run())

@@ -152,9 +152,9 @@ def ramp_thresholds(offsets):
 
 
 # latency 3: the decision sample, the corrected thermometer and the CODE register
-def ramp_record(offsets, done_cycle=6, latency=3, shift=0):
+def ramp_record(offsets, done_cycle=6, latency=3, shift=0, schedule=None):
     thresholds = ramp_thresholds(offsets)
-    schedule = stimulus.ramp_schedule()
+    schedule = stimulus.ramp_schedule() if schedule is None else schedule
     inputs = [-stimulus.STEP_MV] * (done_cycle + 1 + shift) + schedule + [schedule[-1]] * 6
     time = np.arange(0, (len(inputs) + 1) * PERIOD, STEP)
     clka_delay, clkd_delay = 0.6e-9, 0.7e-9
