@@ -102,12 +102,18 @@ def test_held_codes_refuse_a_bit_between_levels():
 def test_agreement_points_step_through_every_window():
     points = np.array(stimulus.agreement_points())
     assert np.all(np.diff(points) > 0)
-    for k in range(1, 16):
-        low, high = (stimulus.nominal_mv(k) + edge for edge in stimulus.AGREEMENT_WINDOW_MV)
+    windows = stimulus.agreement_windows()
+    for low, high in windows:
         inside = points[(points >= low) & (points <= high)]
         assert np.allclose(np.diff(inside), stimulus.AGREEMENT_STEP_MV)
         assert inside[0] - low < stimulus.AGREEMENT_STEP_MV and high - inside[-1] < stimulus.AGREEMENT_STEP_MV
-    assert len(points) == 15 * len(inside)
+    assert len(points) == sum(len(points[(points >= low) & (points <= high)]) for low, high in windows)
+
+    # the outer windows reach two trim steps inward, mirrored
+    assert windows[0][1] - stimulus.nominal_mv(1) >= 8.0
+    assert windows[14][0] - stimulus.nominal_mv(15) <= -8.0
+    for k in range(2, 15):
+        assert windows[k - 1][0] - stimulus.nominal_mv(k) <= -3.0
     for mv in points:
         stimulus.dac_code(mv)
 
@@ -141,7 +147,7 @@ def test_record_gives_fine_levels_and_trims(tmp_path):
     levels, got, codes = bench.transistor_record(tmp_path, VDD)
     assert got == trims
     assert levels[1] == pytest.approx(-141.75)
-    assert levels[15] == pytest.approx(134.75)
+    assert levels[15] == pytest.approx(134.25)
     for k in range(1, 16):
         assert levels[k] == pytest.approx(fine_level(thresholds[k - 1]))
     assert len(set(codes.tolist())) == 16
