@@ -20,8 +20,8 @@ The architecture was reviewed before any design work, and a second reading of th
    * - R2
      - The model's own search can end one code away from the transistor search, which puts the two transfer curves a step apart.
      - blocks model agreement
-     - The agreement bench evaluates the model at the trim codes of the transistor run and only reports how many codes the model's own search reproduces.
-     - agreement bench (pending)
+     - The agreement bench evaluates the model at the trim codes of the transistor run and only reports how many codes the model's own search reproduces. At tt it reproduced nine of the fifteen, every other one a code higher than the transistor search (model note, Agreement).
+     - agreement bench, row model_agreement
    * - R3
      - The unequal pair of cmp_t140 draws more channel charge on its wide side. On the shared calibration taps comparators 0 and 14 add up, while in conversion the mirrored pair cancels, so the trim is set against a shifted tap.
      - risks residual
@@ -95,8 +95,8 @@ The architecture was reviewed before any design work, and a second reading of th
    * - W1
      - The model's tap term read the tap before the edge, about 3.5 mV away from the transistor threshold after the kick while the comparator integrates.
      - blocks model agreement
-     - The model takes its calibration offset for each size from the model bench's block runs at each corner: the CALEN shift on 200 ohm plus the shift that the real ladder adds while the comparator integrates on its taps with its mirrored partner (model note). It measured 0.3 to 0.9 mV of ladder shift at tt, less than the 3.5 mV above, and the reason is not known yet.
-     - agreement bench (pending)
+     - The model takes its calibration offset for each size from the model bench's block runs at each corner: the CALEN shift on 200 ohm plus the shift that the real ladder adds while the comparator integrates on its taps with its mirrored partner (model note). It measured 0.3 to 0.9 mV of ladder shift at tt, less than the 3.5 mV above, and the reason is not known yet. At the transistor run's trim codes the model's levels lie within 1.79 mV of the transistor ramp's at tt (model note, Agreement).
+     - agreement bench, row model_agreement
    * - W2
      - The residual budget's 1.0 mV tap term was measured at 1.5 to 3.5 mV, so over 40 samples the row fails once the slow-corner mean passes about 3.3 mV.
      - blocks residual

@@ -12,6 +12,8 @@ Benches
 
 The ramp plays six full-scale steps and then a rising ramp in 2 mV steps, only in a window about each of the fifteen nominal levels (from 5.5 mV below to 5 mV above, and 14 mV outward for the two outer transitions), with one spare point below and above. That is 106 conversions instead of 170 ns of steps and 340 ns of continuous ramp. The points sit within 0.06 mV of the grid at which the former 1 mV/ns ramp was sampled at tt, so levels from the two benches can be compared directly. A transition that falls between two windows gets no level, and the transition_error row then has no figure, so it fails. The bench prints every level (``t1_mv`` to ``t15_mv``) and ``transition_error_mv``.
 
+The agreement bench plays a rising ramp in 1 mV steps, 128 conversions in windows about every transition, and makes the model bench's block runs in a second ngspice beside it. It runs at tt only, where it took 390 ns and 28 minutes (model note, Agreement), so together with the sine run it is one of the two longest whole-converter runs.
+
 The sine bench keeps its 128 samples. It stops once the last code is out, which saves only 10 ns.
 
 The residual bench finds the threshold of comparator 14 after each prior by successive approximation: six test conversions a prior, each after a forcing conversion of that prior, in a 16 mV window about 140 mV at 0.25 mV resolution. That is 24 conversions instead of about 70, at four times the former resolution. It prints ``residual_mv`` and the signed mean of both priors, ``residual_signed_mv``, which the residual_mean row averages over the 40 samples.

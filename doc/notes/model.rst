@@ -57,7 +57,7 @@ ss_hot   0.381     0.379     3.822         3.822                 0        7 min 
 ff_cold  0.255     0.162     3.923         3.923                 0        9 min 35 s  12 15 16 15 16 15 15 15 15 15 16 15 16 15 12
 =======  ========  ========  ============  ====================  =======  ==========  =============
 
-The sine bench on transistors gave an ENOB of 4.028 at tt at bin 61 (the README's results, CI run of 934d32b), so the model's 3.990 lies close to it, but that is not the agreement the specification asks for. The agreement bench, which compares transition levels at the transistor run's own trim codes, is not built yet.
+The sine bench on transistors gave an ENOB of 4.028 at tt at bin 61 (the README's results, CI run of 934d32b), so the model's 3.990 lies close to it, but that is not the agreement the specification asks for. The agreement bench below compares transition levels at the transistor run's own trim codes.
 
 At both slow corners the extracted cmp_t140 decides about 6.4 mV apart after a 0 and after a 1 (Vb 132.26 and 125.89 mV at ss_cold, 162.44 and 156.06 mV at ss_hot), as its layout note reports, against 1.1 mV at tt. The search votes with the comparator's own previous decision, while a rising ramp meets comparator 0 after a 1 in its own frame. Transition 1 therefore sits at -134.80 mV at ss_cold and -132.42 mV at ss_hot, 5.2 and 7.6 mV inside its nominal level, which is the largest INL at both corners.
 
@@ -81,6 +81,41 @@ cmp_t140  156.910    155.785    1.903   3.773   7.578   15.031  30.938  1.871  -
 The other parameters at tt are a ladder gain error of 0.146%, a shift of -0.126 mV on cmp_t140 from the other fourteen deciding, an input pole at 1757 MHz and sampling offsets from +8.3 ps (cmp_t000) to -16.2 ps (cmp_t140). At ss_cold they are 0.161%, -0.125 mV, 1523 MHz and +10.7 to -22.2 ps, at ss_hot 0.153%, +0.375 mV, 1656 MHz and +13.4 to -15.3 ps, and at ff_cold 0.140%, +0.375 mV, 1880 MHz and +6.2 to -16.2 ps. The shift from the other fourteen is thus within two steps of the shared copy's 0.25 mV resolution at every corner. Every run folder holds its parameters in ``model_parameters.json``, and ``python3 model/albrix_model.py FILE`` evaluates the model from such a file again in a few seconds.
 
 The bench takes 8 to 10 minutes of one core at a corner, up to the 10 minutes it is allowed, and its timeout is 20 minutes so that a loaded machine does not fail it. It runs at all four corners, since the stretch row on ``model.enob`` has no corner list, which adds about 37 core-minutes to a CI run.
+
+Agreement
+---------
+
+The agreement bench (``agreement`` in ``signoff/albrix.toml``, ``model/agreement_bench.py``) runs the whole converter with its logic at tt, as the ramp bench does, and the model bench's block runs in a second ngspice beside it. From CAL_DONE the bench-side logic plays a rising ramp in 1 mV steps through the bench DAC (``benches/agreement_table.sv``, typed out by ``benches/stimulus.py``). Each inner transition gets eight points, from 3.25 mV below to 3.75 mV above its nominal level, and transitions 1 and 15 get twelve that reach 8.75 mV inward, 128 conversions in all. The bench reads the trim codes that the search left on the TRIM nets after CAL_DONE, and the model converts its noiseless rising ramp with exactly those codes (design review R2). A transistor level is the middle of the 1 mV step in which the code first reaches k, so it is known to 0.5 mV.
+
+The bench prints ``transition_error_mv``, the largest distance between a model level and the transistor level of the same transition, which the model_agreement row judges at 3 mV. It also prints ``codes_reproduced``, the number of comparators on which the model's own search lands on the transistor run's code, and no row judges that. A failed simulation, a search that ended with CAL_SAT, a trim code that changes after CAL_DONE, or a level that falls outside its window stops the bench with no figure.
+
+The figures below come from ``signoff sim signoff/albrix.toml agreement --corner tt -j 2 --out build/signoff/ag_tt`` on commit cdc923e (``make agreement`` runs the same), with cmp_t140 extracted and the other cells from their schematics. The run took 28 min 13 s on a shared machine, for 390 ns of the whole converter. The two ngspice processes and the bench used 37 min of CPU between them, of which the block runs take about 9. It gave ``transition_error_mv = 1.790`` at transition 3, and ``codes_reproduced = 9``. The ramp gave 16 codes and no reversal.
+
+====  =======  ==========  =======  =======
+k     nominal  transistor  model    gap
+====  =======  ==========  =======  =======
+1     -140     -135.75     -134.04  +1.71
+2     -120     -118.75     -117.40  +1.35
+3     -100     -97.75      -95.96   +1.79
+4     -80      -81.75      -80.14   +1.61
+5     -60      -60.75      -59.16   +1.59
+6     -40      -41.75      -40.10   +1.65
+7     -20      -19.75      -19.50   +0.25
+8     0        -0.75       -1.02    -0.27
+9     20       20.25       19.64    -0.61
+10    40       41.25       40.50    -0.75
+11    60       60.25       59.56    -0.69
+12    80       81.25       80.54    -0.71
+13    100      98.25       96.60    -1.65
+14    120      119.25      118.04   -1.21
+15    140      136.25      135.18   -1.07
+====  =======  ==========  =======  =======
+
+The transistor search ended on codes 10 14 14 15 15 15 15 15 15 15 15 15 14 14 10 for comparators 0 to 14, and the model's own search on 11 15 15 15 15 15 15 15 15 15 15 15 15 15 11, so it reproduces nine of them. Every comparator that differs landed one code lower on the transistors, which moves its level by one trim step (3.8 mV for cmp_t140 at tt) toward the middle. The model at its own codes would have given a largest gap of 2.73 mV, at transition 15. That figure is not printed by the bench, and we computed it from the run folder's ``agreement.json`` and ``blocks/model_parameters.json`` with ``albrix_model.Converter``. It is smaller than a step only because the transistor levels lie outward of the model's, as the next paragraph shows.
+
+Every transistor level below the middle (transitions 1 to 7) lies below the model's, and every one above it (9 to 15) lies above, by 0.25 to 1.79 mV. A gain term that the model lacks would look like this, and no run here tells the cause.
+
+The first run (same command on 2813f8a) had seven points from 2.25 mV below to 3.75 mV above every nominal level. It gave the same trim codes and the same levels for transitions 2 to 14, but transition 1 lay above its window and transition 15 below its own, so the bench printed no figure. Those windows had been set from the 2 mV ramp of an earlier CI run, and the code 10 of both outer comparators puts their levels further inward than that. The outer windows now reach 8.75 mV inward and the inner ones start a step lower, which added 23 conversions and about 4 minutes.
 
 Forcing through the taps
 ------------------------

@@ -67,10 +67,11 @@ You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog 13, 
 make sine      # main job: a typical-corner conversion that prints ENOB and power
 make layout    # draws cmp_t140 into build/layout/cmp_t140.gds
 make model     # the model bench at tt: block runs, then the model's DNL, INL and ENOB
+make agreement # the model at the transistor search's trim codes against the whole converter's fine ramp at tt
 make test      # unit tests, the logic tests in Icarus, then signoff run on each configuration in signoff/
 ```
 
-`make sine` takes about 30 minutes on one core (28 minutes of CPU for 390 ns of simulated time at tt, doc/notes/ci_time.rst). `make model` takes about 9 minutes of one core, and doc/notes/model.rst describes the model and its parameters. `make test` is what CI runs (`.ci/run`). CI prints the time of every run. The block benches `ladder`, `bias`, `clock`, `comparator` and `shared_kick` carry no row, so `signoff run` skips them; run them with `signoff sim signoff/albrix.toml NAME --corner CORNER`. `make crossings` runs the block benches at the crossings outside the four corners (doc/crossings.rst), and `make tables` writes the sizing tables in doc/tables/. Neither runs in CI.
+`make sine` takes about 30 minutes on one core (28 minutes of CPU for 390 ns of simulated time at tt, doc/notes/ci_time.rst). `make model` takes about 9 minutes of one core, and doc/notes/model.rst describes the model and its parameters. `make agreement` takes about 28 minutes of one core and 9 of a second. `make test` is what CI runs (`.ci/run`). CI prints the time of every run. The block benches `ladder`, `bias`, `clock`, `comparator` and `shared_kick` carry no row, so `signoff run` skips them; run them with `signoff sim signoff/albrix.toml NAME --corner CORNER`. `make crossings` runs the block benches at the crossings outside the four corners (doc/crossings.rst), and `make tables` writes the sizing tables in doc/tables/. Neither runs in CI.
 
 ## Sign-off
 
