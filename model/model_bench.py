@@ -314,9 +314,13 @@ def failed(text, status):
     return status != 0 or bool(re.search(r"^\s*(Error|error)\b", text, re.M)) or "timestep too small" in text
 
 
-def parse_log(text, status, copies, halvings, name):
+def check_run(text, status, name):
     if failed(text, status):
         raise BenchError(f"{name}: ngspice failed (exit {status})")
+
+
+def parse_log(text, status, copies, halvings, name):
+    check_run(text, status, name)
     thresholds = {}
     for k, lo, hi in re.findall(r"^threshold (\d+) (\S+) (\S+)$", text, re.M):
         thresholds[int(k)] = (float(lo), float(hi))
@@ -644,10 +648,12 @@ def parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays):
     }
 
 
-def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    noise_ratio = rppd_noise_ratio(run_dir)
-    print(f"rppd_noise_ratio = {noise_ratio:.4f}")
+def measure_parameters(run_dir):
+    """The model's parameters at this corner from the block runs, also kept in run_dir.
+
+    Returns the parameter table and the mismatch thresholds, integration
+    windows and noise estimates by size, for the log.
+    """
     coarse_list = coarse_copies()
     coarse, _, delays, _ = run_stage("coarse", coarse_list, run_dir, timing=True)
     fine_list = fine_copies(coarse, ladder_pairs(run_dir))
@@ -664,6 +670,14 @@ def main():
     table["noise_sigma_mv"] = max(noise)
     table["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (run_dir / "model_parameters.json").write_text(json.dumps(table, indent=1) + "\n")
+    return table, (spread, windows, noise)
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    noise_ratio = rppd_noise_ratio(run_dir)
+    print(f"rppd_noise_ratio = {noise_ratio:.4f}")
+    table, (spread, windows, noise) = measure_parameters(run_dir)
 
     parameters = model.parameters_from_dict(table)
     result = model.evaluate(parameters, int(os.environ.get("SIGNOFF_SEED") or 1))
@@ -688,6 +702,7 @@ def main():
     print(f"inl_lsb = {result['inl_lsb']:.4f}")
     print(f"enob_sine_bench = {result['enob_sine_bench']:.4f}")
     print(f"enob = {result['enob']:.4f}")
+
 
 if __name__ == "__main__":
     try:

@@ -87,6 +87,41 @@ Several sizes share a value in one column (cmp_t040 and cmp_t140 in every weight
 
 The bench took 7 min 36 s to 8 min 58 s of one core a corner in these runs. The bench before the noise and mismatch runs went in (commit 5d68273) took 8 min 35 s at tt on the same machine, in a run that overlapped the ss_cold and ff_cold runs above, so the coarser search cells paid for the two new decks and little more. In CI the same bench was about 11 minutes a corner, and nothing here shows that it now stays under 10 there. The narrower windows saved less than the halvings suggest, because a transient costs most when its copies sit close to threshold, which is where the last halvings always are. The timeout stays at 20 minutes so that a loaded machine does not fail it. The bench runs at all four corners for the stretch row and the two model rows, and four more times for the ladder fault.
 
+Agreement
+---------
+
+The agreement bench (``agreement`` in ``signoff/albrix.toml``, ``model/agreement_bench.py``) runs the whole converter with its logic at tt, as the ramp bench does, and the model bench's block runs in a second ngspice beside it. From CAL_DONE the bench-side logic plays a rising ramp in 1 mV steps through the bench DAC (``benches/agreement_table.sv``, typed out by ``benches/stimulus.py``). Each inner transition gets eight points, from 3.25 mV below to 3.75 mV above its nominal level, and transitions 1 and 15 get twelve that reach 8.75 mV inward, 128 conversions in all. The bench reads the trim codes that the search left on the TRIM nets after CAL_DONE, and the model converts its noiseless rising ramp with exactly those codes (design review R2). A transistor level is the middle of the 1 mV step in which the code first reaches k, so it is known to 0.5 mV.
+
+The bench prints ``transition_error_mv``, the largest distance between a model level and the transistor level of the same transition, which the model_agreement row judges at 3 mV. It also prints ``codes_reproduced``, the number of comparators on which the model's own search lands on the transistor run's code, and no row judges that. A failed simulation, a search that ended with CAL_SAT, a trim code that changes after CAL_DONE, or a level that falls outside its window stops the bench with no figure.
+
+The figures below come from ``signoff sim signoff/albrix.toml agreement --corner tt -j 2 --out build/signoff/ag_tt`` on commit cdc923e (``make agreement`` runs the same), with cmp_t140 extracted and the other cells from their schematics. The run took 28 min 13 s on a shared machine, for 390 ns of the whole converter. The two ngspice processes and the bench used 37 min of CPU between them, of which the block runs take about 9. It gave ``transition_error_mv = 1.790`` at transition 3, and ``codes_reproduced = 9``. The ramp gave 16 codes and no reversal.
+
+====  =======  ==========  =======  =======
+k     nominal  transistor  model    gap
+====  =======  ==========  =======  =======
+1     -140     -135.75     -134.04  +1.71
+2     -120     -118.75     -117.40  +1.35
+3     -100     -97.75      -95.96   +1.79
+4     -80      -81.75      -80.14   +1.61
+5     -60      -60.75      -59.16   +1.59
+6     -40      -41.75      -40.10   +1.65
+7     -20      -19.75      -19.50   +0.25
+8     0        -0.75       -1.02    -0.27
+9     20       20.25       19.64    -0.61
+10    40       41.25       40.50    -0.75
+11    60       60.25       59.56    -0.69
+12    80       81.25       80.54    -0.71
+13    100      98.25       96.60    -1.65
+14    120      119.25      118.04   -1.21
+15    140      136.25      135.18   -1.07
+====  =======  ==========  =======  =======
+
+The transistor search ended on codes 10 14 14 15 15 15 15 15 15 15 15 15 14 14 10 for comparators 0 to 14, and the model's own search on 11 15 15 15 15 15 15 15 15 15 15 15 15 15 11, so it reproduces nine of them. Every comparator that differs landed one code lower on the transistors, which moves its level by one trim step (3.8 mV for cmp_t140 at tt) toward the middle. The model at its own codes would have given a largest gap of 2.73 mV, at transition 15. That figure is not printed by the bench, and we computed it from the run folder's ``agreement.json`` and ``blocks/model_parameters.json`` with ``albrix_model.Converter``. It is smaller than a step only because the transistor levels lie outward of the model's, as the next paragraph shows.
+
+Every transistor level below the middle (transitions 1 to 7) lies below the model's, and every one above it (9 to 15) lies above, by 0.25 to 1.79 mV. A gain term that the model lacks would look like this, and no run here tells the cause.
+
+The first run (same command on 2813f8a) had seven points from 2.25 mV below to 3.75 mV above every nominal level. It gave the same trim codes and the same levels for transitions 2 to 14, but transition 1 lay above its window and transition 15 below its own, so the bench printed no figure. Those windows had been set from the 2 mV ramp of an earlier CI run, and the code 10 of both outer comparators puts their levels further inward than that. The outer windows now reach 8.75 mV inward and the inner ones start a step lower, which added 23 conversions and about 4 minutes.
+
 Forcing through the taps
 ------------------------
 
