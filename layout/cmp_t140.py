@@ -60,24 +60,24 @@ def label(layer, x, y, text):
 # Metal3 track in the channel on that side. Tracks of one net in different
 # channels are joined by one Metal4 line at a chosen x.
 stubs = defaultdict(list)      # (channel, net): [x]
-# nets whose two stubs in a channel face each other and are joined straight on Metal2, with no track
-BRIDGES = {("K", "XP"), ("K", "XN")}
-ends = []                      # (channel, net, x, y_start, direction)
+# stubs that end on the latch's own Metal1 bars in channel K instead of a track
+OWN_STUBS = {("K", "OUTP"), ("K", "OUTN"), ("K", "XP"), ("K", "XN")}
+stub_ends = []                 # (channel, net, x, y_start, direction)
 
 
 def stub(channel, net, x, y, direction):
     stubs[(channel, net)].append(x)
-    ends.append((channel, net, x, y, direction))
+    stub_ends.append((channel, net, x, y, direction))
 
 
 class Row:
     """Sticks of one kind with their column side on edge and their gates facing away from it."""
 
-    def __init__(self, kind, edge, side, below, above, rail_net, bars=False, bar_nets=()):
+    def __init__(self, kind, edge, side, below, above, rail_net, bars=False, bar_nets=(), rail=None):
         self.kind, self.edge, self.side = kind, edge, side
         self.bars = bars
         self.bar_nets = set(bar_nets)
-        self.rail = (-1.50, -0.90) if bars or bar_nets else (-1.00, -0.40)
+        self.rail = rail or ((-1.50, -0.90) if bars or bar_nets else (-1.00, -0.40))
         self.rail_net = rail_net
         self.column_channel = below if side > 0 else above
         self.gate_channel = above if side > 0 else below
@@ -89,7 +89,7 @@ class Row:
     def box(self, layer, x0, d0, x1, d1, net=None):
         box(layer, x0, self.y(d0), x1, self.y(d1), net)
 
-    def stick(self, x0, columns, gates, w, l, gate_mode="pads", strips=1, bar_depth=None):
+    def stick(self, x0, columns, gates, w, l, gate_mode="pads", strips=1, bar_depth=None, through=(), bar_stub=None):
         x0 = snap(x0)
         narrow = w < 0.3
         gap = 0.14 if narrow else 0.11
@@ -122,7 +122,7 @@ class Row:
         for x, net in zip(xc, columns):
             top = (strips - 1) * strip_pitch + first + (count - 1) * 0.34 + 0.21
             if net == self.rail_net:
-                self.box("m1", x - 0.105, self.rail[1], x + 0.105, top)
+                self.box("m1", x - 0.105, min(self.rail[1], -0.16), x + 0.105, max(self.rail[1], top))
             elif self.bars or net in self.bar_nets:
                 self.box("m1", x - 0.105, -0.62, x + 0.105, top)
             else:
@@ -132,10 +132,12 @@ class Row:
                 stub(self.column_channel, net, x, self.y(0.115), -self.side)
         joined = [(x, net) for x, net in zip(xc, columns) if self.bars or net in self.bar_nets]
         if joined:
-            # one Metal1 bar joins the columns of the net, under the stubs of the others
-            self.box("m1", joined[0][0] - 0.105, -0.64, joined[-1][0] + 0.105, -0.34)
             # of two middle columns the outer one, so a stick and its mirror image match
             middle, net = max(joined[(len(joined) - 1) // 2], joined[len(joined) // 2], key=lambda item: (abs(item[0]), item[0]))
+            if bar_stub is not None:
+                middle = snap(bar_stub)
+            # one Metal1 bar joins the columns of the net, under the stubs of the others
+            self.box("m1", min(joined[0][0], middle) - 0.105, -0.64, max(joined[-1][0], middle) + 0.105, -0.34)
             self.box("v1", middle - 0.095, -0.585, middle + 0.095, -0.395)
             self.box("m2", middle - 0.1, -0.635, middle + 0.1, -0.345, net)
             stub(self.column_channel, net, middle, self.y(-0.49), -self.side)
@@ -143,16 +145,37 @@ class Row:
         # gates
         edge = height if bar_depth is None else bar_depth
         for k, x in enumerate(xg):
-            self.box("poly", x, -0.18, x + l, edge + (0.24 if gate_mode == "bar" else 0.48))
+            reach = 0.18 if gates[k] in through else 0.24 if gate_mode == "bar" else 0.48
+            self.box("poly", x, -0.18, x + l, edge + reach)
         if gate_mode == "bar":
             return xg, width
         groups = []
+        # With the rail beyond the gates, a rail column runs out between the pads,
+        # so a gate next to one takes a narrow pad moved away from it.
+        far_rail = self.rail[0] > 0
         for k, net in enumerate(gates):
-            if groups and groups[-1][0] == net:
+            if net in through:
+                continue
+            shift = 0.0
+            if far_rail and columns[k] == self.rail_net:
+                shift = 0.14
+            if far_rail and columns[k + 1] == self.rail_net:
+                assert not shift, (columns, gates)
+                shift = -0.14
+            if groups and groups[-1][0] == net and not shift and not groups[-1][2] and xg[k - 1] + l / 2 in groups[-1][1]:
                 groups[-1][1].append(xg[k] + l / 2)
             else:
-                groups.append((net, [xg[k] + l / 2]))
-        for net, centres in groups:
+                groups.append((net, [xg[k] + l / 2], shift))
+        for net, centres, shift in groups:
+            if shift:
+                x = centres[0] + shift
+                self.box("poly", x - 0.15, edge + 0.18, x + 0.15, edge + 0.48)
+                self.box("cont", x - 0.08, edge + 0.25, x + 0.08, edge + 0.41)
+                self.box("m1", x - 0.105, edge + 0.18, x + 0.105, edge + 0.63)
+                self.box("v1", x - 0.095, edge + 0.235, x + 0.095, edge + 0.425)
+                self.box("m2", x - 0.1, edge + 0.185, x + 0.1, edge + 0.475, net)
+                stub(self.gate_channel, net, x, self.y(edge + 0.33), self.side)
+                continue
             half = max(0.15, l / 2)
             tie = None
             if net == self.rail_net and net in (columns[0], columns[-1]):
@@ -199,6 +222,8 @@ class Row:
             self.box("psd", self.x_min - 0.18, -0.30, self.x_max + 0.18, self.reach + 0.30)
             self.box("nwell", min(lo - 0.24, self.x_min - 0.31), middle - 0.39,
                      max(hi + 0.24, self.x_max + 0.31), self.reach + 0.31)
+            if middle > 0:
+                self.box("nwell", min(lo - 0.24, self.x_min - 0.31), -0.31, max(hi + 0.24, self.x_max + 0.31), middle + 0.39)
 
 
 def tracks_and_links(channels, links, strap):
@@ -211,7 +236,7 @@ def tracks_and_links(channels, links, strap):
                 level_of[(channel, net)] = y
     spans = defaultdict(list)
     for (channel, net), xs in stubs.items():
-        if (channel, net) in BRIDGES:
+        if (channel, net) in OWN_STUBS:
             continue
         if (channel, net) not in level_of:
             raise SystemExit(f"no track for {net} in channel {channel}")
@@ -220,10 +245,8 @@ def tracks_and_links(channels, links, strap):
     # Metal2 stubs, at least 0.75 um long for the minimum area
     # Stubs of one net that nearly meet on a track share one via.
     placed = defaultdict(list)
-    bridged = defaultdict(list)
-    for channel, net, x, y, direction in ends:
-        if (channel, net) in BRIDGES:
-            bridged[(channel, net)].append((x, y))
+    for channel, net, x, y, direction in stub_ends:
+        if (channel, net) in OWN_STUBS:
             continue
         yt = level_of[(channel, net)]
         assert (yt - y) * direction > 0, (channel, net, x, y, yt)
@@ -237,10 +260,6 @@ def tracks_and_links(channels, links, strap):
         else:
             via("v2", x, yt)
             placed[(channel, net)].append(x)
-    for (channel, net), points in bridged.items():
-        assert len(points) == 2, (channel, net, points)
-        (x0, y0), (x1, y1) = points
-        box("m2", min(x0, x1) - 0.1, min(y0, y1), max(x0, x1) + 0.1, max(y0, y1), net)
     for net, x, names in links:
         ys = [level_of[(channel, net)] for channel in names]
         box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145, net)
@@ -288,15 +307,11 @@ def width_of(gates, w, l):
     return 2 * (gap + 0.23) + len(gates) * l + (len(gates) - 1) * (0.16 + 2 * gap)
 
 
-def place(row, x0, columns, gates, w, l, gate_mode="pads"):
-    return row.stick(x0, columns, gates, w, l, gate_mode)
-
-
-def pair_of(x_left, row, columns, gates, w, l):
-    """A stick on the left and its mirror image on the right."""
+def pair_of(x_left, row, columns, gates, w, l, through=()):
+    """A stick on the right and its mirror image on the left."""
     width = width_of(gates, w, l)
-    place(row, x_left, columns, gates, w, l)
-    place(row, -x_left - width, mirror_nets(columns), mirror_nets(gates), w, l)
+    row.stick(x_left, columns, gates, w, l, through=through)
+    row.stick(-x_left - width, mirror_nets(columns), mirror_nets(gates), w, l, through=through)
     return width
 
 
@@ -431,35 +446,67 @@ def build():
     pr.stick(x - pitch, ["TAIL", "TAIL"], ["GP"], 0.27, 0.2)
     pr.stick(-x - width_of(["GP"], 0.27, 0.2), ["VSS", "VSS"], ["VSS"], 0.27, 0.2)
     x += width_of(["GP"], 0.27, 0.2) + 0.4
-    pair_of(x, pr, ["TAILB", "TAIL", "TAILB"], ["CLK", "CLK"], 2.0, LMIN)
+    # the tail switch in 1 um fingers keeps the row low, so the DP and DN links to the cascodes are short
+    pair_of(x, pr, ["TAILB", "TAIL", "TAILB", "TAIL", "TAILB"], ["CLK"] * 4, 1.0, LMIN)
     rows.append(pr)
-    # an empty level keeps OUTP and OUTN off VDD
-    channels["E"] = levels(pr.edge + pr.reach + 0.8, [["CLK"], ["GN"], ["GP"], ["VDD"], [], ["OUTP", "OUTN"]],
-                           pitch=0.6)
+    channels["E"] = levels(pr.edge + pr.reach + 0.8, [["CLK"], ["GN"], ["GP"], ["VDD"]], pitch=0.6)
 
-    # cascodes and latch NMOS at the middle, gates down, columns up
-    # the latch drains stand 1.2 um apart, so their stubs couple little
-    k = Row("n", top("E") + 0.8 + 1.0, -1, "E", "K", "VSS", bar_nets=["XP", "XN"])
-    x = 0.45
-    x += pair_of(x, k, ["OUTN", "XP", "DP", "XP"], ["OUTP", "VDD", "VDD"], 1.0, LMIN) + 0.4
-    pair_of(x, k, ["VSS", "OPB"], ["OUTP"], 0.3, LMIN)
+    # first output inverters at the middle, latch and cascodes outside them
+    # The gates on OUTP and OUTN leave both rows toward channel K as poly lines,
+    # each shared by the NMOS below and the PMOS above, and both rows have their
+    # rail and tie on the far side, so channel K holds only the short wiring of
+    # the latch.
+    outputs = ("OUTP", "OUTN")
+    far_rail = (1.73, 2.33)
+    k = Row("n", top("E") + 2.05, -1, "E", "K", "VSS", bar_nets=["XP", "XN"], rail=far_rail)
+    buffer = width_of(["G"] * 2, 0.3, LMIN)
+    gate_x, _ = k.stick(-buffer / 2, ["ONB", "VSS", "OPB"], ["OUTN", "OUTP"], 0.3, LMIN, through=outputs)
+    latch_x = 1.06
+    # the XP reset drain in the row above sits at reset_x, and XP's bar reaches out under it
+    reset_x = latch_x + width_of(["G"], 1.0, LMIN) + 0.4
+    xp_x = reset_x + 0.15 + 2 * (LMIN + 0.38)
+    cascode = width_of(["G"] * 3, 1.0, LMIN)
+    k.stick(latch_x, ["OUTN", "XP", "DP", "XP"], ["OUTP", "VDD", "VDD"], 1.0, LMIN, through=outputs, bar_stub=xp_x)
+    k.stick(-latch_x - cascode, ["XN", "DN", "XN", "OUTP"], ["VDD", "VDD", "OUTN"], 1.0, LMIN, through=outputs,
+            bar_stub=-xp_x)
     rows.append(k)
-    # OUTP and OUTN change sides here, between their drains and their gates
-    channels["K"] = levels(k.edge + 0.6, [["ONB", "OPB"], ["DP", "DN"], ["OUTP"], [], ["OUTN"]], pitch=0.6)
+
+    # OUTN's bar under OUTP's, both in Metal1 between the rows
+    bar_y = {"OUTN": k.edge + 1.05, "OUTP": k.edge + 1.75}
+    channels["K"] = [(k.edge + 0.45, ["DP", "DN"]), (k.edge + 1.55, ["ONB", "OPB"])]
     links += [("DP", 1.9, "DK"), ("DN", -1.9, "DK")]
 
-    # latch PMOS at the middle, resets outside it
-    r = Row("p", top("K") + 0.6, +1, "K", "F", "VDD")
-    latch = width_of(["G"] * 2, 1.0, LMIN)
-    r.stick(-latch / 2, ["OUTP", "VDD", "OUTN"], ["OUTN", "OUTP"], 1.0, LMIN)
-    x = latch / 2 + 0.4
-    x += pair_of(x, r, ["OUTN", "VDD", "XP"], ["CLK"] * 2, 0.5, LMIN) + 0.4
-    x += pair_of(x, r, ["VDD", "DP"], ["CLK"], 0.5, LMIN) + 0.4
-    pair_of(x, r, ["VDD", "OPB"], ["OUTP"], 0.4, LMIN)
+    r = Row("p", k.edge + 2.25, +1, "K", "F", "VDD", rail=far_rail)
+    r.stick(-buffer / 2, ["ONB", "VDD", "OPB"], ["OUTN", "OUTP"], 0.4, LMIN, through=outputs)
+    pair_of(latch_x, r, ["OUTN", "VDD"], ["OUTP"], 1.0, LMIN, outputs)
+    x = reset_x + pair_of(reset_x, r, ["OUTN", "VDD", "XP"], ["CLK"] * 2, 0.5, LMIN) + 0.4
+    pair_of(x, r, ["DP", "VDD"], ["CLK"], 0.5, LMIN)
     rows.append(r)
-    # OUTP and OUTN next to the row, CLK beyond CALENA, which holds still while the latch decides
+
+    # gate lines with their pads on the bars, drain stubs onto the bars
+    latch_gate = latch_x + 0.34
+    lines = [(gate_x[0], "OUTN"), (gate_x[1], "OUTP"), (latch_gate, "OUTP"), (-latch_gate - LMIN, "OUTN")]
+    ends = {"OUTP": [], "OUTN": []}
+    for x, net in lines:
+        box("poly", x, k.edge, x + LMIN, r.edge)
+        centre, y = x + LMIN / 2, bar_y[net]
+        box("poly", centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
+        box("cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+        ends[net].append(centre)
+    for channel, net, x, y, direction in [item for item in stub_ends if item[:2] in OWN_STUBS]:
+        if net in ("XP", "XN"):
+            # straight across to the reset drain above
+            box("m2", x - 0.1, y, x + 0.1, r.edge + 0.115, net)
+            continue
+        yb = bar_y[net]
+        box("m2", x - 0.1, y, x + 0.1, yb + 0.145 * direction, net)
+        via("v1", x, yb)
+        ends[net].append(x)
+    for net, xs in ends.items():
+        box("m1", min(xs) - 0.15, bar_y[net] - 0.15, max(xs) + 0.15, bar_y[net] + 0.15, net)
+
     # the mux nets take the levels next to LN, so its stubs run side by side only briefly
-    channels["F"] = levels(r.edge + r.reach + 0.8, [["OUTP", "OUTN"], ["CALENA"], ["CLK"], ["CALENB"], ["ONA", "DEC"],
+    channels["F"] = levels(r.edge + r.reach + 0.8, [["CLK"], ["CALENA"], ["CALENB"], ["ONA", "DEC"],
                                                     ["DECB", "OPA"], ["GP", "GN"], ["INP", "INN"], ["CALP", "CALN"]], pitch=0.5)
 
     # input mux, mode and output buffers, set-reset latch: NMOS under PMOS
@@ -484,7 +531,7 @@ def build():
     tl.stick(-width_of(["VBN"] * 8, 4.0, 0.5) / 2, columns, ["VBN"] * 8, 4.0, 0.5)
     rows.append(tl)
     channels["I"] = [(tl.edge + tl.reach + 0.8, ["VBN"])]
-    links += [("OUTP", 0.86, "EKF"), ("OUTN", -0.86, "EKF"), ("TAILB", 8.6, "DH"), ("CLK", 6.3, "EF"),
+    links += [("TAILB", 8.6, "DH"), ("CLK", 6.3, "EF"),
               ("GP", -3.3, "EFH"), ("GN", 3.3, "EFH"), ("INP", -0.35, "FH"), ("INN", 0.35, "FH"),
               ("CALP", -2.3, "FH"), ("CALN", 2.3, "FH"), ("CALENA", -8.1, "DFGH"), ("CALENB", -7.5, "DFGH"),
               ("OPB", 5.4, "KG"), ("OPA", 6.85, "FGH"), ("ONB", -5.4, "KG"), ("ONA", -6.85, "FGH"),
