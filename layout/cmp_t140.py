@@ -417,13 +417,13 @@ def build():
     for x, y in ((-0.75, y_up), (0.75, y_low)):
         box("m2", x - 0.19, y - 0.19, x + 0.19, y + 0.19, "DN")
         via("v2", x, y)
-    box("m3", -0.95, y_up - 0.1, 0.2, y_up + 0.1, "DN")
+    box("m3", -2.045, y_up - 0.1, 0.2, y_up + 0.1, "DN")
     box("m3", 0.0, y_low - 0.1, 0.2, y_up + 0.1, "DN")
     box("m3", 0.0, y_low - 0.1, 0.95, y_low + 0.1, "DN")
     via("v2", 0.62, y_up)
     box("m3", 0.62 - 0.19, y_up - 0.19, 0.62 + 0.19, y_up + 0.19, "DP")
+    box("m3", 0.62, y_up - 0.1, 2.045, y_up + 0.1, "DP")
     channels["M"] = [(y_up, ["DP", "DN"])]
-    links += [("DP", 0.62, "MD"), ("DN", -0.62, "MD")]
     for b in (1, 2, 3, 4):
         for net in (f"TA{b}", f"TB{b}"):
             links.append((net, stubs[("D", net)][0], "CD"))
@@ -431,7 +431,7 @@ def build():
 
     # pair row: XXP at the middle of the pair, XLD and XXN inside the end dummies, tail switch halves
     channels["D"] = levels(t2.edge + 0.77, [["TA1", "TA2", "TA3", "TA4", "TB1", "TB2", "TB3", "TB4"],
-                                            ["CALENB"], ["CALENA"], ["TAILB"], ["TAIL"], [], ["DN"], [], ["DP"]])
+                                            ["CALENB"], ["CALENA"], ["TAILB"], ["TAIL"], [], [], ["DP"], [], ["DN"]])
     base = top("D") + 0.6
     pr = Row("n", base, +1, "D", "E", "VSS", bar_nets=["TAIL"])
     pair_columns = ["VSS", "DP", "DP", "DP", "TAIL", "DN", "TAIL", "DN", "DN", "DN", "DN", "TAIL", "DN", "TAIL",
@@ -474,7 +474,8 @@ def build():
     # OUTN's bar under OUTP's, both in Metal1 between the rows
     bar_y = {"OUTN": k.edge + 1.05, "OUTP": k.edge + 1.75}
     channels["K"] = [(k.edge + 0.45, ["DP", "DN"]), (k.edge + 1.55, ["ONB", "OPB"])]
-    links += [("DP", 1.9, "DK"), ("DN", -1.9, "DK")]
+    # one line each from the trim crossing past the pair drains to the cascodes
+    links += [("DP", 1.9, "MDK"), ("DN", -1.9, "MDK")]
 
     r = Row("p", k.edge + 2.25, +1, "K", "F", "VDD", rail=far_rail)
     r.stick(-buffer / 2, ["ONB", "VDD", "OPB"], ["OUTN", "OUTP"], 0.4, LMIN, through=outputs)
