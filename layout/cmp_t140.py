@@ -295,6 +295,10 @@ def clash(layer, space):
     return found
 
 
+def sign_of(x):
+    return 1 if x > 0 else -1
+
+
 def mirror_nets(nets):
     swap = {"DP": "DN", "DN": "DP", "XP": "XN", "XN": "XP", "OUTP": "OUTN", "OUTN": "OUTP",
             "GP": "GN", "GN": "GP", "INP": "INN", "INN": "INP", "CALP": "CALN", "CALN": "CALP",
@@ -378,7 +382,7 @@ def build():
     height = 2 * UNIT[0] + 0.21
     t1 = Row("n", top("C") + 0.75, +1, "C", "M", "VSS", bars=True)
     e1 = t1.edge + height
-    t2 = Row("n", e1 + 1.0 + height, -1, "M", "D", "VSS", bars=True)
+    t2 = Row("n", e1 + 1.5 + height, -1, "M", "D", "VSS", bars=True)
     e2 = t2.edge - height
     slots, x = [], 1.1
     for size in (1, 1, 1, 2, 4):
@@ -471,9 +475,12 @@ def build():
             bar_stub=-xp_x)
     rows.append(k)
 
-    # OUTN's bar under OUTP's, both in Metal1 between the rows
+    # OUTN's bar under OUTP's, both in Metal1 between the rows, and the reset
+    # drains joined on Metal3 at one level between the bars, so OUTP and OUTN
+    # pass the XP and XN bars alike
     bar_y = {"OUTN": k.edge + 1.05, "OUTP": k.edge + 1.75}
-    channels["K"] = [(k.edge + 0.45, ["DP", "DN"]), (k.edge + 1.55, ["ONB", "OPB"])]
+    reset_y = k.edge + 1.4
+    channels["K"] = [(k.edge + 0.45, ["DP", "DN"]), (k.edge + 2.0, ["ONB", "OPB"])]
     # one line each from the trim crossing past the pair drains to the cascodes
     links += [("DP", 1.9, "MDK"), ("DN", -1.9, "MDK")]
 
@@ -494,15 +501,22 @@ def build():
         box("poly", centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
         box("cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
         ends[net].append(centre)
+    drain = latch_x + 0.15
     for channel, net, x, y, direction in [item for item in stub_ends if item[:2] in OWN_STUBS]:
         if net in ("XP", "XN"):
             # straight across to the reset drain above
             box("m2", x - 0.1, y, x + 0.1, r.edge + 0.115, net)
             continue
-        yb = bar_y[net]
-        box("m2", x - 0.1, y, x + 0.1, yb + 0.145 * direction, net)
-        via("v1", x, yb)
-        ends[net].append(x)
+        levels_reached = (bar_y[net], reset_y) if abs(x) < drain + 0.01 else (reset_y,)
+        end = max(levels_reached) if direction > 0 else min(levels_reached)
+        box("m2", x - 0.1, y, x + 0.1, end + 0.145 * direction, net)
+        if abs(x) > drain + 0.01:
+            via("v2", x, reset_y)
+            box("m3", min(x, sign_of(x) * drain) - 0.145, reset_y - 0.1, max(x, sign_of(x) * drain) + 0.145, reset_y + 0.1, net)
+        elif direction > 0:
+            via("v1", x, bar_y[net])
+            via("v2", x, reset_y)
+            ends[net].append(x)
     for net, xs in ends.items():
         box("m1", min(xs) - 0.15, bar_y[net] - 0.15, max(xs) + 0.15, bar_y[net] + 0.15, net)
 
