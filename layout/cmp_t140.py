@@ -488,7 +488,7 @@ def build():
     r.stick(-buffer / 2, ["ONB", "VDD", "OPB"], ["OUTN", "OUTP"], 0.4, LMIN, through=outputs)
     pair_of(latch_x, r, ["OUTN", "VDD"], ["OUTP"], 1.0, LMIN, outputs)
     x = reset_x + pair_of(reset_x, r, ["OUTN", "VDD", "XP"], ["CLK"] * 2, 0.5, LMIN) + 0.4
-    pair_of(x, r, ["DP", "VDD"], ["CLK"], 0.5, LMIN)
+    pair_of(x, r, ["VDD", "DP"], ["CLK"], 0.5, LMIN)
     rows.append(r)
 
     # gate lines with their pads on the bars, drain stubs onto the bars
