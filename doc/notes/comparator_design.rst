@@ -371,6 +371,54 @@ Decision time of 0.94 ns at ss_cold on the drawn cell (open)
     mid-rail at the slow corner, and either is a change of topology that
     goes through the design review first.
 
+    The fourth attempt changed only the drawing, to take wiring off OUTP,
+    OUTN, DP and DN (cmp_t140 layout note, Floorplan). The gates on OUTP
+    and OUTN now cross channel K as poly lines, each shared by an NMOS in
+    the K row and a PMOS in the R row, and they are contacted on two Metal1
+    bars in the channel. Both rows have their rail and tie on the far side,
+    so the outputs stay in channel K with no track and no Metal4 line. DP
+    and DN each have one Metal4 line from the trim crossing to the
+    cascodes, the tail switch is drawn in 1 um fingers so the pair row is
+    lower, and the trim rows stand 1.5 um apart. No device changed. The
+    extracted wiring (``python3 layout/wiring.py`` on the netlist of each
+    run) went from 5547c8e to 295fac1 as follows:
+
+    ======  ========  ========
+    Net     5547c8e   295fac1
+    ======  ========  ========
+    OUTP    4.3 fF    2.7 fF
+    OUTN    4.2 fF    2.6 fF
+    DP      9.0 fF    8.3 fF
+    DN      9.9 fF    8.2 fF
+    XP, XN  1.7 fF    1.3 fF
+    TAIL    9.0 fF    10.3 fF
+    ======  ========  ========
+
+    DP and DN now couple by 1.1 fF instead of 1.8 fF. OUTP and OUTN stay
+    above the 2 fF aimed at, and most of what is left on DP and DN (about
+    4.4 fF) sits in the trim array and its crossing.
+    ``signoff run signoff/cmp_t140.toml -j 2`` on 295fac1 gave a decision
+    time of 0.5688 ns at tt, 0.7965 ns at ss_cold, 0.7360 ns at ss_hot and
+    0.4568 ns at ff_cold, so the row is met at every corner, with 3.5 ps to
+    spare at ss_cold. The prior spread is 4.8 mV at ss_cold (thresholds
+    134.49 and 129.73 mV) and 5.2 mV at ss_hot, so the incomplete reset of
+    DP and DN is still there, only smaller. The steps of the round are in
+    the layout note, section Decision time on the extracted cell.
+
+    With less capacitance on DP and DN the trim step rose, as expected. The
+    trim bench on 295fac1 (``signoff sim signoff/albrix.toml trim --corner
+    ss_cold -j 1 --out build/signoff/l4_trim_ss``, and the same at ff_cold,
+    both at once) gave steps of 2.375 to 2.81 mV at ss_cold and 4.19 to
+    4.75 mV at ff_cold, and ranges of 40.4 mV down and 36.8 mV up at
+    ss_cold and 68.6 and 64.4 mV at ff_cold. The smallest step and both
+    ranges still fail at ss_cold, and ff_cold keeps 1.25 mV under the 6 mV
+    ceiling. The residual bench at ss_cold with 4 samples (``signoff sim
+    signoff/albrix.toml residual --corner ss_cold --samples 4 -j 2 --out
+    build/signoff/l4_res``) gave 1.625 and 4.625 mV, and in two samples a
+    decision was still between logic levels before the next evaluation, so
+    the residual rows have no figure from this run. The converter's own
+    decision row (signoff/albrix.toml) was not rerun.
+
 Quick testbench search pinned at ff_hot_low
     The code 31 threshold of cmp_t140 reached 260 mV, above its 248 mV
     window. The window now starts at 140 mV, a whole number of resolutions
