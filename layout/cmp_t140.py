@@ -60,7 +60,7 @@ def label(layer, x, y, text):
 # Metal3 track in the channel on that side. Tracks of one net in different
 # channels are joined by one Metal4 line at a chosen x.
 stubs = defaultdict(list)      # (channel, net): [x]
-# stubs that end on the latch's own Metal1 bars in channel K instead of a track
+# stubs in channel K that the latch wiring draws itself, with no track
 OWN_STUBS = {("K", "OUTP"), ("K", "OUTN"), ("K", "XP"), ("K", "XN")}
 stub_ends = []                 # (channel, net, x, y_start, direction)
 
@@ -466,7 +466,7 @@ def build():
     buffer = width_of(["G"] * 2, 0.3, LMIN)
     gate_x, _ = k.stick(-buffer / 2, ["ONB", "VSS", "OPB"], ["OUTN", "OUTP"], 0.3, LMIN, through=outputs)
     latch_x = 1.06
-    # the XP reset drain in the row above sits at reset_x, and XP's bar reaches out under it
+    # the XP reset drain in the row above stands at xp_x, and XP's bar reaches out under it
     reset_x = latch_x + width_of(["G"], 1.0, LMIN) + 0.4
     xp_x = reset_x + 0.15 + 2 * (LMIN + 0.38)
     cascode = width_of(["G"] * 3, 1.0, LMIN)
