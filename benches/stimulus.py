@@ -1,12 +1,22 @@
 #!/usr/bin/env python3
 """Test inputs of the whole-converter benches; types out their tables for the bench-side logic."""
+import re
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+RTL_PACKAGE = HERE.parent / "rtl" / "albrix_pkg.sv"
+
+
+def rtl_constant(name):
+    match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", RTL_PACKAGE.read_text())
+    if match is None:
+        raise ValueError(f"{name} is missing from {RTL_PACKAGE}")
+    return int(match.group(1))
+
 
 CYCLE_NS = 2.0
-# a code leaves the CODE register on the third CLKD edge after its evaluation
-CODE_LATENCY = 3
+# CLKD edges from an evaluation to the edge that loads its code, as the RTL gives it
+CODE_LATENCY = rtl_constant("CODE_LATENCY")
 LSB_MV = 20.0
 COMPARATORS = 15
 

@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`default_nettype none
 
 // Wrapper for ngspice d_cosim on Icarus
 // The Icarus shim passes each port through one 32-bit word, so no port may
@@ -7,7 +8,7 @@
 module albrix_cosim #(
   parameter int N_SETTLE = 26
 ) (
-  input  logic [16:0] din,
+  input  wire logic [16:0] din,
   output logic [7:0]  status,
   output logic [24:0] trim_upper,
   output logic [24:0] trim_middle,
@@ -39,3 +40,5 @@ module albrix_cosim #(
   assign trim_lower  = trim[24:0];
 
 endmodule
+
+`default_nettype wire

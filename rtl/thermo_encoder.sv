@@ -1,52 +1,46 @@
 `timescale 1ns/1ps
+`default_nettype none
 
-// Thermometer to binary encoder with bubble correction. The decisions are
-// sampled, turned into thermometer bits (the top swaps the inputs of
-// comparators 0 to 6, so those are inverted), corrected by a three-input
-// majority of neighbours and registered. The 1-to-0 edge is then found and
-// encoded in a plain OR plane into the code register, so code follows the
-// decision sample by two clock cycles.
+// Thermometer to binary encoder on the comparators' own SR latches. DEC is
+// held from one evaluation to the next, so the latches are the sampling
+// register and the only flops here are the four of the code. The bubble
+// correction (a three-input majority) is folded into the edge detect, which
+// leaves two four-input products per edge ahead of a NAND-NAND OR plane.
 module thermo_encoder (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic [14:0] dec,
-  output logic [14:0] dec_sample,
-  output logic [3:0]  code
+  input  wire logic        clk,
+  input  wire logic        rst_n,
+  input  wire logic [14:0] dec,
+  output logic      [3:0]  code
 );
 
   localparam int SWAPPED = 7;
 
-  logic [14:0] therm;
-  logic [16:0] padded;
-  logic [14:0] corrected;
-  logic [14:0] therm_q;
-  logic [15:0] edge_onehot;
+  logic [17:0] padded;
+  logic [15:1] edge_onehot;
   logic [3:0]  code_next;
 
-  // decision sample
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) dec_sample <= '0;
-    else        dec_sample <= dec;
+  // the benches pair inputs with codes through this constant
+  if (albrix_pkg::CODE_LATENCY != 1) begin : latency_check
+    $error("albrix_pkg::CODE_LATENCY is not the encoder's one register");
+  end
 
-  // thermometer and bubble correction
-  always_comb
+  // thermometer, padded with a 1 below and two 0s above
+  // The top swaps the inputs of comparators 0 to 6, so those are inverted.
+  always_comb begin
+    padded[0]     = 1'b1;
+    padded[17:16] = 2'b00;
     for (int i = 0; i < 15; i++)
-      therm[i] = (i >= SWAPPED) ? dec_sample[i] : ~dec_sample[i];
+      padded[i + 1] = (i >= SWAPPED) ? dec[i] : ~dec[i];
+  end
 
-  assign padded = {1'b0, therm, 1'b1};
-
+  // edge detect with the majority folded in
+  // maj(a, b, c) & ~maj(b, c, d) is a & ~d & (b ^ c), written as two products.
   always_comb
-    for (int i = 0; i < 15; i++)
-      corrected[i] = (padded[i] & padded[i+1]) | (padded[i+1] & padded[i+2])
-                   | (padded[i] & padded[i+2]);
+    for (int k = 1; k < 16; k++)
+      edge_onehot[k] = (padded[k-1] &  padded[k] & ~padded[k+1] & ~padded[k+2])
+                     | (padded[k-1] & ~padded[k] &  padded[k+1] & ~padded[k+2]);
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) therm_q <= '0;
-    else        therm_q <= corrected;
-
-  // edge detect and OR plane
-  assign edge_onehot = {therm_q, 1'b1} & ~{1'b0, therm_q};
-
+  // OR plane
   always_comb begin
     code_next = '0;
     for (int k = 1; k < 16; k++)
@@ -58,3 +52,5 @@ module thermo_encoder (
     else        code <= code_next;
 
 endmodule
+
+`default_nettype wire

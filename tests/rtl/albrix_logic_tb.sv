@@ -3,11 +3,15 @@
 // Self-checking testbench of albrix_logic with stand-in comparators
 module albrix_logic_tb;
 
+  import albrix_pkg::CODE_LATENCY;
+
   parameter int N_SETTLE = 16;
 
   localparam real PERIOD      = 2.0;
   localparam real DEC_DELAY   = 0.6;
   localparam int  SEARCH_SPAN = N_SETTLE + 5 * 6;
+  // two synchroniser edges, then the step out of IDLE
+  localparam int  RELEASE_EDGES = 3;
 
   // stand-in behaviour during calibration
   localparam int HONEST     = 0;
@@ -60,9 +64,12 @@ module albrix_logic_tb;
   logic        converting = 1'b0;
 
   // input stimulus for conversion, indexed by evaluation edge
-  localparam int MAX_CYCLES = 3000;
+  localparam int MAX_CYCLES = 4000;
   int level_at  [MAX_CYCLES];
   int bubble_at [MAX_CYCLES];
+
+  // reset release, in ns after a rising edge
+  real release_phases [6] = '{0.0, 0.01, 0.5, 1.0, 1.5, 1.99};
 
   // tap positions, one set a search
   real tap_table [3 * 15];
@@ -109,7 +116,9 @@ module albrix_logic_tb;
 
     if (rst_n && !cal_en && last_set != (1 << 30)) converting = 1'b1;
 
-    if (converting)
+    // with cal_en low the comparators see the input, so a search that runs
+    // with the ladder off ends on the input's codes
+    if (converting || !cal_en)
       next_dec = conversion_decisions(level_at[cycle], bubble_at[cycle]);
     else
       for (int i = 0; i < 15; i++) next_dec[i] = calibration_decision(i, cycle - last_set);
@@ -136,6 +145,11 @@ module albrix_logic_tb;
   task automatic hold_reset(int cycles);
     @(negedge clk);
     rst_n = 1'b0;
+    #(0.1);
+    for (int i = 0; i < 15; i++)
+      check(trim[5*i +: 5] == 5'd16, $sformatf("trim %0d is %0d just after reset", i, trim[5*i +: 5]));
+    check(!cal_en && !ladder_en && !cal_done && !cal_sat && code == 4'd0,
+          "outputs not cleared at once by reset");
     repeat (cycles) begin
       @(negedge clk);
       for (int i = 0; i < 15; i++)
@@ -144,7 +158,9 @@ module albrix_logic_tb;
     end
   endtask
 
-  task automatic run_search(input int set, input int search_mode, input string name);
+  // rst_n rises phase ns after a rising edge, so a phase of 0 races that edge
+  task automatic run_search(input int set, input int search_mode, input string name,
+                            input real phase = PERIOD / 2);
     int  rise_cycle;
     int  fall_cycle;
     int  done_cycle;
@@ -157,8 +173,10 @@ module albrix_logic_tb;
     fall_cycle = -1;
     done_cycle = -1;
     @(negedge clk);
+    start = cycle + 1;
+    @(posedge clk);
+    #(phase);
     rst_n = 1'b1;
-    start = cycle;
 
     while (done_cycle < 0 && cycle - start < SEARCH_SPAN + 40) begin
       @(negedge clk);
@@ -169,8 +187,8 @@ module albrix_logic_tb;
       if (fall_cycle < 0) check(!cal_done, "cal_done before cal_en fell");
     end
 
-    check(rise_cycle == start + 1, $sformatf("%s: cal_en rose at cycle %0d, expected %0d",
-          name, rise_cycle, start + 1));
+    check(rise_cycle == start + RELEASE_EDGES || (phase == 0.0 && rise_cycle == start + RELEASE_EDGES - 1),
+          $sformatf("%s: cal_en rose at cycle %0d, expected %0d", name, rise_cycle, start + RELEASE_EDGES));
     check(fall_cycle - rise_cycle == SEARCH_SPAN, $sformatf("%s: calibration took %0d cycles, expected %0d",
           name, fall_cycle - rise_cycle, SEARCH_SPAN));
     check(done_cycle - fall_cycle == 4, $sformatf("%s: cal_done %0d cycles after cal_en fell, expected 4",
@@ -191,8 +209,8 @@ module albrix_logic_tb;
 
   // encoder sweep
   // Every level is converted clean, then with each single bubble that lies at
-  // least two places from the edge. Codes must come out in order, three
-  // evaluation edges after the decision.
+  // least two places from the edge. Codes must come out in order,
+  // CODE_LATENCY edges after the evaluation.
   task automatic run_encoder(input string name);
     int first;
     int last;
@@ -218,12 +236,13 @@ module albrix_logic_tb;
         end
     last = first + count - 1;
 
-    while (cycle < last + 3) begin
+    while (cycle < last + CODE_LATENCY) begin
       @(negedge clk);
-      if (cycle - 3 >= first)
-        check(code == level_at[cycle - 3],
+      if (cycle - CODE_LATENCY >= first)
+        check(code == level_at[cycle - CODE_LATENCY],
               $sformatf("%s: code %0d after edge %0d, expected %0d (bubble %0d)",
-                        name, code, cycle, level_at[cycle - 3], bubble_at[cycle - 3]));
+                        name, code, cycle, level_at[cycle - CODE_LATENCY],
+                        bubble_at[cycle - CODE_LATENCY]));
     end
 
     check(trim === trim_after, $sformatf("%s: trims moved after calibration", name));
@@ -232,11 +251,11 @@ module albrix_logic_tb;
     $display("%s: %0d conversions checked", name, count);
   endtask
 
-  // first code after cal_done
-  // The conversion that follows calibration gets level 9, so the code seen
-  // at cal_done must already be 9.
-  task automatic mark_first_conversion();
-    level_at[cycle + 1] = 9;
+  // first codes after cal_en falls
+  // The conversions between cal_en and cal_done get level 9, so the code
+  // seen at cal_done must be 9 and come from the input.
+  task automatic mark_first_conversions();
+    for (int k = 1; k <= 4; k++) level_at[cycle + k] = 9;
   endtask
 
   initial begin
@@ -260,7 +279,7 @@ module albrix_logic_tb;
       begin
         wait (cal_en === 1'b1);
         wait (cal_en === 1'b0);
-        mark_first_conversion();
+        mark_first_conversions();
       end
     join
     check(code == 4'd9, $sformatf("first code at cal_done is %0d, expected 9", code));
@@ -279,6 +298,13 @@ module albrix_logic_tb;
     run_search(2, LATE_ONLY, "search, votes 3 and 4 honest");
     run_encoder("encoder after second search");
 
+    // release at every phase of the clock
+    foreach (release_phases[n]) begin
+      hold_reset(2);
+      run_search(1, HONEST, $sformatf("search, release %0.2f ns after an edge", release_phases[n]),
+                 release_phases[n]);
+    end
+
     if (failures == 0) begin
       $display("PASS");
       $finish;
@@ -289,7 +315,7 @@ module albrix_logic_tb;
   end
 
   initial begin
-    #(PERIOD * 3000);
+    #(PERIOD * MAX_CYCLES);
     $display("FAIL: timeout, %0d failures", failures + 1);
     $fatal(1, "albrix_logic_tb timed out");
   end
