@@ -30,18 +30,24 @@ def ramp_record(time, waves, vdd):
     sampled = 1e3 * (measure.sample_at(time, waves["inp"], evaluations)
                      - measure.sample_at(time, waves["inn"], evaluations))
     first = measure.match_schedule(sampled, stimulus.ramp_schedule(), SCHEDULE_TOLERANCE_MV)
-    first += len(stimulus.ramp_steps())
-    count = len(stimulus.ramp_points())
-    ramp_edges = evaluations[first:first + count]
+    steps = stimulus.ramp_steps()
+    count = len(steps) + len(stimulus.ramp_points())
     inputs = sampled[first:first + count]
 
     # the CLKD edge of an evaluation is the one nearest its CLKA edge
     clkd_edges = measure.rising_edges(time, waves["clkd"], 0.5 * vdd)
-    code_edge = measure.paired_edges(ramp_edges[:1], clkd_edges)[0] + stimulus.CODE_LATENCY
+    code_edge = measure.paired_edges(evaluations[first:first + 1], clkd_edges)[0] + stimulus.CODE_LATENCY
     if code_edge >= len(clkd_edges):
-        raise measure.MeasureError("the record ends before the first ramp code")
+        raise measure.MeasureError("the record ends before the first code")
     _, codes = measure.code_record(time, waves, vdd, clkd_edges[code_edge] - 1e-12, count)
-    return inputs, codes
+
+    # Each full-scale step must read the end code, otherwise the latency does
+    # not match the logic and every level would come out shifted.
+    expected = [stimulus.COMPARATORS if mv > 0 else 0 for mv in steps]
+    if codes[:len(steps)].tolist() != expected:
+        raise measure.MeasureError(f"the full-scale steps read codes {codes[:len(steps)].tolist()}, "
+                                   f"expected {expected}: inputs and codes are not paired")
+    return inputs[len(steps):], codes[len(steps):]
 
 
 def main():

@@ -151,8 +151,7 @@ def ramp_thresholds(offsets):
     return [stimulus.nominal_mv(k) + offsets.get(k, 1.0) for k in range(1, 16)]
 
 
-# latency 3: the decision sample, the corrected thermometer and the CODE register
-def ramp_record(offsets, done_cycle=6, latency=3, shift=0):
+def ramp_record(offsets, done_cycle=6, latency=stimulus.CODE_LATENCY, shift=0):
     thresholds = ramp_thresholds(offsets)
     schedule = stimulus.ramp_schedule()
     inputs = [-stimulus.STEP_MV] * (done_cycle + 1 + shift) + schedule + [schedule[-1]] * 6
@@ -190,6 +189,13 @@ def test_ramp_record_pairs_each_input_with_its_code():
     assert list(inputs) == pytest.approx(stimulus.ramp_points())
     thresholds = ramp_thresholds({})
     assert list(codes) == [sum(x > t for t in thresholds) for x in stimulus.ramp_points()]
+
+
+@pytest.mark.parametrize("error", [-1, 1])
+def test_ramp_record_with_another_latency_refused(error):
+    time, waves, _ = ramp_record({}, latency=stimulus.CODE_LATENCY + error)
+    with pytest.raises(ramp_post.measure.MeasureError, match="not paired"):
+        ramp_post.ramp_record(time, waves, VDD)
 
 
 def test_ramp_record_started_before_cal_done_refused():
