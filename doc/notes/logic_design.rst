@@ -1,11 +1,18 @@
 Albrix logic
 ============
 
-The logic holds two blocks that share one register of decision samples. The
-start-up search (``cal_search``) trims the fifteen comparators against the
-calibration ladder, and the encoder (``thermo_encoder``) turns the decisions
-into the 4-bit code. ``albrix_logic`` is the top, and ``albrix_cosim`` wraps it
-for ngspice.
+The logic holds the start-up search (``cal_search``), which trims the fifteen
+comparators against the calibration ladder, and the encoder
+(``thermo_encoder``), which turns the decisions into the 4-bit code.
+``albrix_logic`` is the top, ``albrix_cosim`` wraps it for ngspice, and
+``albrix_pkg`` holds the one constant that the benches share with the RTL,
+``CODE_LATENCY``.
+
+The comparators' SR latches hold each decision from one evaluation to the
+next, so we use them as the sampling register. The encoder works on DEC
+directly into the 4-bit CODE register, and the search samples DEC into its own
+registers behind the kit's clock gate. After the search only CODE and
+CAL_DONE run on CLKD.
 
 Ports
 -----
@@ -14,7 +21,8 @@ Ports
 Port           Direction  Function
 =============  =========  ===================================================
 clk            in         CLKD from the clock buffer, rising edge active
-rst_n          in         Asynchronous reset, active low
+rst_n          in         Reset, active low, asserted at once and released
+                          through two flops
 dec[14:0]      in         Comparator decisions, each in its own frame
 trim[74:0]     out        Trim of comparator i on trim[5i+4:5i], offset binary
 cal_en         out        Comparators on their calibration taps
@@ -24,16 +32,33 @@ cal_sat        out        A search ended at code 0 or 31
 code[3:0]      out        Output code
 =============  =========  ===================================================
 
+Reset
+-----
+
+rst_n clears the two synchroniser flops at once, and their output clears every
+other flop, so all outputs go to their reset values without a clock. The
+release passes through both flops, so every flop of the logic leaves reset on
+the same edge, and the step out of IDLE comes one edge later. cal_en and
+ladder_en are bit 0 of the state register, whose four states are in Gray order
+(IDLE 00, SETTLE 01, SEARCH 11, DONE 10). They are high exactly in SETTLE and
+SEARCH, and no release can start a search with the ladder off, which was
+finding W7 of the design review.
+
+The synchroniser runs on the gated clock of the search. A reset clears the
+state to IDLE and so opens the gate, so the release is still seen, and the two
+flops cost nothing after calibration.
+
 Search
 ------
 
 While rst_n is low every trim sits at code 16 and cal_en, ladder_en, cal_done
-and cal_sat are low. The first edge after release raises cal_en and ladder_en,
-and the ladder gets ``N_SETTLE`` cycles (default 26, from the settling of the
-ladder's tap pairs) before the first bit is tried. Then bits 4 down to 0 are tried on all fifteen comparators at once.
+and cal_sat are low. Three edges after release cal_en and ladder_en rise, and
+the ladder gets ``N_SETTLE`` cycles (default 26, from the settling of the
+ladder's tap pairs) before the first bit is tried. Then bits 4 down to 0 are
+tried on all fifteen comparators at once.
 
 Each bit takes six cycles. We count edges from the one that sets the bit
-(edge t). The decision sample register captures dec on every edge, and the
+(edge t). The search's own sample register captures DEC on every edge, and the
 sample taken at edge k holds the comparator's evaluation at edge k-1. The
 samples of edges t+1 and t+2 are skipped, because they come from the old trim
 and from the first evaluation with the new one. The samples of edges t+3, t+4
@@ -41,10 +66,13 @@ and t+5 are the three votes, and edge t+6 writes the majority into the bit and
 sets the next one. A majority of ones means the tap is still above the
 threshold, so the bit is kept at 1.
 
-At the edge that decides bit 0, cal_en and ladder_en fall, cal_sat is loaded
-from the final codes and the search stops its own clock through the kit's
-clock gate (sg13g2_lgcp_1). With the default ``N_SETTLE`` cal_en is high for
-56 cycles. A new reset restarts everything from code 16.
+At the edge that decides bit 0, cal_en and ladder_en fall and cal_sat is loaded
+from the final codes. DEC reaches the sample register through an AND with
+cal_en, so from then on the search's inputs hold still. The state then counts
+three more edges and closes the kit's clock gate (sg13g2_lgcp_1), and
+cal_done rises on the next edge from its own flop on the free-running clock.
+With the default ``N_SETTLE`` cal_en is high for 56 cycles and cal_done rises
+63 edges after release. A new reset restarts everything from code 16.
 
 Encoder and latency
 -------------------
@@ -52,40 +80,56 @@ Encoder and latency
 The thermometer bit of comparator i is dec[i] for i of 7 and above and the
 inverse below, because the top swaps the inputs of comparators 0 to 6. A
 three-input majority of each bit and its neighbours removes single bubbles,
-with a 1 assumed below comparator 0 and a 0 above comparator 14. The corrected
-thermometer is registered, and the 1-to-0 edge is found as a one-hot of 16
-and encoded in a plain OR plane into the code register.
+with a 1 assumed below comparator 0 and a 0 above comparator 14, and the
+1-to-0 edge of the corrected thermometer selects the code. We fold the
+majority into the edge detect. For thermometer bits a, b, c and d in a row,
+maj(a, b, c) and not maj(b, c, d) is a and not d and (b xor c), so each of the
+fifteen edges is the OR of two four-input products (1100 and 1010), and an OR
+plane of eight edges per bit gives the code. The result is the same as
+correcting first and detecting after.
 
-The code changes two edges after the edge that samples dec, which is three
-edges after the comparator evaluation that produced it. For example, the
-comparators evaluate a sample at edge 10, dec is sampled at edge 11 and the
-code of that sample appears after edge 13.
+CODE is loaded on the first CLKD edge after the evaluation, so
+``CODE_LATENCY`` is 1. For example, the comparators evaluate a sample at edge
+10, DEC settles 0.1 to 1.0 ns later, and the code of that sample is loaded at
+edge 11. The constant lives in ``rtl/albrix_pkg.sv``. The encoder stops
+elaboration if it is not 1, the testbench pairs its codes through it, and
+``benches/stimulus.py`` reads it from the file, so the ramp post script and the
+stimulus player's tail use the same value. The first landing had three edges
+(a decision sample, a corrected thermometer and CODE).
 
 cal_done rises four edges after the edge at which cal_en falls (edge E). The
 evaluation at edge E still sees the taps, and the one at E+1 is the first on
-the input. Its code appears after edge E+4, on the same edge as cal_done, so
-the codes after E+1, E+2 and E+3 are the last calibration decisions and are
-never flagged as valid.
+the input. Its code appears after edge E+2, so the code seen with cal_done at
+E+4 comes from the input (evaluation E+3).
+
+Timing of the encoder path
+--------------------------
+
+DEC may arrive 1.0 ns after CLKD at the slow Liberty, which leaves the encoder
+0.7 ns in a 2 ns period once setup and clock skew are taken. The path is an
+inversion for comparators 0 to 6, a four-input product and an OR of sixteen
+products. The flow is not part of this change, so the slack is still to be
+measured there. If it does not close, one register of the fifteen decisions
+goes first, which makes ``CODE_LATENCY`` 2 (see below for the estimate we ran).
+
+Note that a DEC near mid-rail now reaches the encoder's gates directly. The
+SR latches resolve a slow decision well before the next CLKD edge in every
+ramp run so far (DEC changes at most 0.979 ns after CLKD, README results), but
+a decision left unresolved would now show in CODE rather than in a register.
 
 Clock gating
 ------------
 
-After calibration only the encoder and the cal_done delay run. Yosys
-(``synth -flatten``) gives these counts.
+After calibration only CODE (four flops) and cal_done run on the free-running
+clock. Everything else, the synchroniser and the search's own sample register
+included, sits behind sg13g2_lgcp_1, and the search's inputs are held, so no
+gate of the search switches in conversion. The first landing had 38 flops on
+the free-running clock (design review W5).
 
-==========================================  =======
-Flops                                       Count
-==========================================  =======
-Free-running (dec sample, thermometer,      38
-code, cal_done delay)
-Behind sg13g2_lgcp_1 (trims, votes, state)  118
-Total                                       156
-==========================================  =======
-
-The clock gate is enabled while the search is not finished, and its reset
-value is enabled, so the search starts on the first edge after release. Note
-that sg13g2_lgcp_1 is marked dont_use in the kit's Liberty. It is instantiated
-by name, so synthesis keeps it, but the flow must not size it away.
+The clock gate is enabled in reset, so the search starts as soon as the
+synchroniser releases. Note that sg13g2_lgcp_1 is marked dont_use in the kit's
+Liberty. It is instantiated by name, so synthesis keeps it, but the flow must
+not size it away.
 
 Co-simulation
 -------------
@@ -116,27 +160,49 @@ directory, and the path is lower-cased on the way, so it must be a lower-case
 relative path or a lower-case absolute one. The bridges of the quick deck set
 every delay (adc_bridge 10 ps, dac_bridge edges 20 ps, d_cosim 10 ps).
 ``benches/cosim_quick.sp`` runs from the project root and takes about 2 s.
+Its code probes sit at fixed times, and the first one (126.5 ns) now falls
+before cal_done because the synchroniser delays the search by two edges.
 
 Verification
 ------------
 
-``make rtl-test`` runs the testbench in ``tests/rtl`` under Icarus with
-``N_SETTLE`` of 16 and 26. Stand-in comparators evaluate on the rising edge
-with the trim they hold and drive dec 0.6 ns later. The testbench checks:
+``make rtl-test`` first runs ``verilator --lint-only -Wall`` on the RTL, with a
+plain latch model of the clock gate (``tests/rtl/sg13g2_lgcp_1.sv``), because
+the kit's model is written for event simulators. Every RTL file opens with
+```default_nettype none`` and closes with ```default_nettype wire``, so the
+kit's models that follow on the Icarus command line keep their implicit nets.
+It then runs the testbench in ``tests/rtl`` under Icarus with ``N_SETTLE`` of
+16 and 26. Stand-in comparators evaluate on the rising edge with the trim they
+hold and drive DEC 0.6 ns later. While cal_en is low they answer from the
+input instead of the taps, so a search that ran with the ladder off would end
+on wrong codes. The testbench checks:
 
 - every output is 0 or 1 at every falling edge, reset included
-- trims at 16 and controls low throughout reset, also after a reset in the
-  middle of a search
+- trims at 16 and all outputs low 0.1 ns after rst_n falls, with no clock
+  edge between, and throughout reset, also after a reset in the middle of a
+  search
 - the final code of every comparator, with one tap below code 0 and one
   above code 31 setting cal_sat, and none in the other runs
 - the vote window, by two runs in which the stand-ins answer honestly only
-  on samples t+3 and t+4 or only on t+4 and t+5 (votes shifted one sample
-  either way then fail)
-- cal_en high for ``N_SETTLE`` + 30 cycles, cal_done four cycles after cal_en
-  falls, and the first code at cal_done taken from the input
+  on samples t+3 and t+4 or only on t+4 and t+5
+- cal_en rising three edges after release and high for ``N_SETTLE`` + 30
+  cycles, for releases 0, 0.01, 0.5, 1.0, 1.5 and 1.99 ns after a rising
+  edge (at 0 ns the release races the edge, so one edge earlier is accepted)
+- cal_done four cycles after cal_en falls, with the code at cal_done taken
+  from the input
 - every level from 0 to 15, clean and with each single bubble at least two
-  places from the edge, in order and three edges after the evaluation
+  places from the edge, in order and ``CODE_LATENCY`` edges after the
+  evaluation
 - no trim change and no gated clock edge after calibration
 
 A bubble next to the edge moves the code by one, as expected of a
 three-input majority, and is not tested.
+
+``tests/test_code_latency.py`` runs a second small testbench that steps DEC
+up and down after cal_done and counts the edges to CODE on its own, without
+the package, and compares them with ``stimulus.CODE_LATENCY``. The ramp post
+script also reads the six full-scale steps that come before the ramp, and
+refuses a record in which they do not read codes 15 and 0, since a wrong
+latency would otherwise shift every level by one ramp step per edge without
+an error (finding W8). ``tests/test_post_scripts.py`` builds records with the
+latency off by one either way and expects that refusal.

@@ -47,12 +47,12 @@ The two plots are drawn by `doc/plots.py` (which needs matplotlib; the tests do 
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, KLayout, Magic and Netgen, Python 3 with NumPy, pytest, gdstk and Matplotlib (`requirements.txt`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, Yosys, KLayout, Magic and Netgen, Python 3 with NumPy, pytest, gdstk and Matplotlib (`requirements.txt`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
 
 ```
 make sine      # main job: a typical-corner conversion that prints ENOB and power
 make layout    # draws cmp_t140 into build/layout/cmp_t140.gds
-make test      # unit tests, the logic tests in Icarus, then signoff run on each configuration in signoff/
+make test      # unit tests, the Verilator lint and Icarus tests of the logic, then signoff run on each configuration in signoff/
 ```
 
 `make sine` takes about 30 minutes on one core (28 minutes of CPU for 390 ns of simulated time at tt, doc/notes/ci_time.rst). `make test` is what CI runs (`.ci/run`). CI prints the time of every run. The block benches `ladder`, `bias`, `clock`, `comparator` and `shared_kick` carry no row, so `signoff run` skips them; run them with `signoff sim signoff/albrix.toml NAME --corner CORNER`. `make crossings` runs the block benches at the crossings outside the four corners (doc/crossings.rst), and `make tables` writes the sizing tables in doc/tables/. Neither runs in CI.
@@ -68,7 +68,7 @@ The specification asks for the latch-up rule LU.b and the wide-metal spacing rul
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `albrix_adc.spice` is typed out by `albrix_adc.py` |
-| rtl/ | albrix_logic, cal_search, thermo_encoder and the d_cosim wrapper |
+| rtl/ | albrix_logic, cal_search, thermo_encoder, the d_cosim wrapper and albrix_pkg (CODE_LATENCY, read by the benches) |
 | benches/ | ngspice decks, their post scripts and the shared measurements (`measure.py`) |
 | tests/ | pytest tests of the measurements, the Icarus test of the logic, planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
