@@ -108,9 +108,39 @@ Timing of the encoder path
 DEC may arrive 1.0 ns after CLKD at the slow Liberty, which leaves the encoder
 0.7 ns in a 2 ns period once setup and clock skew are taken. The path is an
 inversion for comparators 0 to 6, a four-input product and an OR of sixteen
-products. The flow is not part of this change, so the slack is still to be
-measured there. If it does not close, one register of the fifteen decisions
-goes first, which makes ``CODE_LATENCY`` 2 (see below for the estimate we ran).
+products. The flow has not been run on this logic, so its slack is still to be
+measured there. A scratch estimate on commit 10a3bd2 (Yosys ``synth -top
+albrix_logic -flatten``, ``dfflibmap`` and ``abc`` on
+sg13g2_stdcell_slow_1p08V_125C, then OpenSTA with a 2 ns clock on clk, DEC
+input delays of 1.0 ns maximum and 0.1 ns minimum, ideal clocks and no wire
+load) gave these figures. The harness loads every DEC with a sg13g2_buf_1,
+since the flow buffers its ports, so we also timed the netlist behind a
+buffer on each DEC.
+
+=====================================================  ===========  =========
+DEC to CODE at the slow Liberty                        Path         Slack
+=====================================================  ===========  =========
+Logic only, DEC with a sharp edge                      0.623 ns     0.147 ns
+Logic only, DEC with a 0.1 ns transition               0.668 ns     0.102 ns
+Behind a sg13g2_buf_4 port buffer, 0.1 ns transition   0.793 ns     -0.023 ns
+Behind a sg13g2_buf_1 port buffer, 0.1 ns transition   0.859 ns     -0.090 ns
+=====================================================  ===========  =========
+
+The setup time of sg13g2_dfrbpq_1 at CODE is 0.230 ns, and the hold slack at
+the fast Liberty (same netlist, 0.1 ns minimum input delay) is 0.158 ns. The
+logic alone is four gates (or2, nor2b, nor3, nand4) and fits the budget. With
+a port buffer it does not, by 0.02 to 0.09 ns, before any gate is sized up.
+Synthesising the encoder alone behind sg13g2_buf_4 buffers gave 0.918 ns with
+the majority folded in (as written) and 0.862 ns with the majority written
+ahead of the edge detect, so the mapping alone moves the path by about 0.1 ns.
+The flow sizes gates and buffers for timing, which this estimate does not, so
+the figures show that the path is near its budget rather than predict the
+flow's slack. If the
+flow does not close it with margin, one register of the fifteen decisions goes
+first, which makes ``CODE_LATENCY`` 2 and costs about 0.5 mW. Every bench
+and post script follows the constant. The same synthesis counts 138 flops
+(sg13g2_dfrbpq_1) and 784 cells in 12,826 um2. Five flops (CODE and cal_done)
+run on the free-running clock and 133 behind the clock gate.
 
 Note that a DEC near mid-rail now reaches the encoder's gates directly. The
 SR latches resolve a slow decision well before the next CLKD edge in every
