@@ -3,12 +3,10 @@
 
 // Start-up trim search for the fifteen comparators. After reset the ladder
 // and the calibration inputs are switched on, and after N_SETTLE cycles a
-// successive-approximation search runs on all fifteen trims at once: each bit
-// is set, two decision samples are skipped and the bit is kept on a majority
-// of the next three. Every flop here, the reset synchroniser included, runs
-// on the kit's clock gate, which closes four cycles after bit 0 is decided,
-// and DEC is held off the sample register once cal_en falls, so nothing here
-// switches in conversion.
+// successive-approximation search runs on all fifteen trims at once, each bit
+// kept on a majority of three decisions. Every flop here but cal_done runs on
+// the kit's clock gate, which closes four cycles after bit 0, and DEC is held
+// off the sample register once cal_en falls, so nothing switches in conversion.
 module cal_search #(
   // The ladder taps start discharged. Each tap pair comes within 0.05 mV of
   // its final difference 46 ns after the ladder is enabled at the slow
