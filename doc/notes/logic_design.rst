@@ -236,3 +236,52 @@ refuses a record in which they do not read codes 15 and 0, since a wrong
 latency would otherwise shift every level by one ramp step per edge without
 an error (finding W8). ``tests/test_post_scripts.py`` builds records with the
 latency off by one either way and expects that refusal.
+
+Results at tt
+-------------
+
+We ran the ramp and sine benches of the converter at tt on this logic, and the
+ramp bench on the previous logic for the level-by-level comparison, each on
+one core (about 34 minutes a run):
+
+- this logic, commit f4604db: ``make rtl``, then ``signoff sim
+  signoff/albrix.toml ramp --corner tt -j 1 --out build/signoff/logic_ramp_tt``
+  and the same for ``sine`` (``--out build/signoff/logic_sine_tt``). The ramp's
+  post script ran from commit 3fffbf3, which adds only the check of the
+  full-scale steps to it, and the check passed.
+- previous logic, commit 1d226dc exported with ``git archive`` to a scratch
+  folder: ``make rtl layout``, then the same ramp command with ``--out
+  build/signoff/main_ramp_tt``.
+
+========================================  ==================  ============
+Figure at tt                              Previous logic      This logic
+========================================  ==================  ============
+Codes on the ramp                         16                  16
+Reversals                                 0                   0
+Transition levels t1 ... t15              identical, below    identical
+Worst transition error                    4.25 mV             4.25 mV
+DEC after CLKD, earliest                  0.2288 ns           0.2289 ns
+DEC after CLKD, latest                    0.7472 ns           0.6933 ns
+CAL_SAT after the sine run's search       0 (README)          0
+ENOB, sine                                4.0284 (README)     4.0284
+Power with the ladder off, sine           1.7116 mW (README)  1.7116 mW
+CAL_DONE after the start of the ramp run  125.0 ns            129.0 ns
+========================================  ==================  ============
+
+The previous logic's sine figures are those of the clean-clone CI run of
+f43939d in the README, whose circuits and benches 1d226dc shares. Both ramp
+runs gave these levels in mV, from t1 to t15: -136.25, -118.25, -98.25,
+-82.25, -60.25, -42.25, -20.25, -0.25, 19.75, 41.75, 59.75, 81.75, 97.75,
+119.75 and 135.75. Had the post script kept the old latency of three edges,
+each level would have read two ramp steps (4 mV) low, and the step check
+now refuses such a record instead.
+
+The power row reads the analog supply only, so it does not see the logic. The
+latest DEC change differs in one decision. Comparator 5 at -41.25 mV, within
+1 mV of its threshold, decided 0.747 ns after CLKD on the previous logic and
+0.674 ns on this one, while the latest decision on this logic is comparator
+14 at 136.75 mV with 0.693 ns in both runs. Near its threshold the decision
+time is steep, and the whole record runs 4 ns later after the start of the
+simulation, because the synchroniser adds two edges before the search. No
+figure failed in these runs, and no design failure was met. The slow corners
+and the residual bench were not rerun on this logic.
