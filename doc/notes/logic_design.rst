@@ -258,7 +258,7 @@ Figure at tt                              Previous logic      This logic
 ========================================  ==================  ============
 Codes on the ramp                         16                  16
 Reversals                                 0                   0
-Transition levels t1 ... t15              identical, below    identical
+Transition levels t1 ... t15              listed below        same
 Worst transition error                    4.25 mV             4.25 mV
 DEC after CLKD, earliest                  0.2288 ns           0.2289 ns
 DEC after CLKD, latest                    0.7472 ns           0.6933 ns
