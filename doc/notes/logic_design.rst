@@ -285,3 +285,18 @@ time is steep, and the whole record runs 4 ns later after the start of the
 simulation, because the synchroniser adds two edges before the search. No
 figure failed in these runs, and no design failure was met. The slow corners
 and the residual bench were not rerun on this logic.
+
+The ramp and residual benches were then run at ss_cold on 10a3bd2 (``signoff
+sim signoff/albrix.toml residual --corner ss_cold --samples 2 -j 2`` and
+``signoff sim signoff/albrix.toml ramp --corner ss_cold -j 1``). The two
+residual samples gave exactly the figures of main (5.875 and 6.625 mV, signed
+mean -3.125 mV, same command on 49c3cc7). The ramp printed no codes, because
+one DEC change came 1.0145 ns after CLKD, outside the 0.1 to 1.0 ns window in
+which the post script accepts a record: comparator 2 at -99.25 mV, close to
+its threshold. The next latest was comparator
+14 at 138.75 mV with 0.979 ns, as in main's CI run of f43939d (0.9785 ns). The
+search starts two edges later on this logic, so a comparator may end one fine
+step away from where it ended before, and at ss_cold a decision that close to
+threshold takes about 1 ns on the drawn cmp_t140 (decision row). The late DEC
+is the slow comparator's, not the logic's, but the branch is not merged until
+the ramp at ss_cold gives codes.
