@@ -4,7 +4,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 
-.PHONY: all test unit generated rtl layout layout-png signoff sine pending tables crossings clean
+.PHONY: all test unit generated rtl layout layout-png signoff sine model pending tables crossings flow flow-bench logic-bench clean
 
 all: rtl
 
@@ -26,9 +26,17 @@ generated:
 	@changed=$$(git status --porcelain -- $(GENERATED)); \
 	  if [ -n "$$changed" ]; then echo "$$changed"; git diff -- $(GENERATED); exit 1; fi
 
+# the logic bench alone: albrix_logic against the model, and the reset test
+logic-bench:
+	signoff sim signoff/albrix.toml logic --corner tt -j 1 --out build/signoff/logic
+
 # main job: typical-corner conversion, prints ENOB and power
 sine: rtl
 	signoff sim signoff/albrix.toml sine --corner tt
+
+# model figures at typical from the model bench's block runs
+model: layout
+	signoff sim signoff/albrix.toml model --corner tt -j 1 --out build/signoff/model_tt
 
 # drawn comparator
 layout: build/layout/cmp_t140.gds
@@ -41,11 +49,25 @@ layout-png: build/layout/cmp_t140.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
 	  -rd gds=build/layout/cmp_t140.gds -rd png=doc/cmp_t140_layout.png -r layout/cmp_t140_png.py
 
-# the run times are printed whether or not the runs passed
+# albrix_logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh build/flow
+
+# the flow bench alone: slack, violations, derate and the logic's power
+flow-bench:
+	signoff sim signoff/albrix.toml flow --out build/signoff/flow
+
+# The drawn cell's configuration runs on two cores beside the converter's,
+# whose planted fault leaves most cores idle, and its output follows.
+# The run times are printed whether or not the runs passed.
 signoff: rtl layout
+	mkdir -p build/logs; \
+	( signoff run signoff/cmp_t140.toml -j 2 > build/logs/signoff_cmp_t140.log 2>&1; \
+	  echo $$? > build/logs/signoff_cmp_t140.status ) & \
 	status=0; signoff run signoff/albrix.toml || status=$$?; \
 	$(PYTHON) benches/run_times.py build/signoff/albrix; \
-	signoff run signoff/cmp_t140.toml || status=$$?; \
+	wait; cat build/logs/signoff_cmp_t140.log; \
+	[ "$$(cat build/logs/signoff_cmp_t140.status)" = 0 ] || status=1; \
 	$(PYTHON) benches/run_times.py build/signoff/cmp_t140; exit $$status
 
 # sizing tables from the kit at the four corners, run by hand and not in CI
