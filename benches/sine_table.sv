@@ -8,7 +8,7 @@ module stimulus_table (
 );
 
   assign length = 10'd128;
-  assign tail   = 4'd2;
+  assign tail   = 4'd3;
   assign idle   = 12'sd0;
 
   always_comb

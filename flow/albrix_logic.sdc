@@ -32,3 +32,10 @@ set_false_path -hold -from [get_ports rst_n]
 # outputs are taken at the next CLKD edge, 0.5 ns left for the wiring outside
 set_output_delay -clock clkd -max 0.5 [all_outputs]
 set_output_delay -clock clkd -min 0.0 [all_outputs]
+
+# The search skips the first evaluation after a trim changes and votes on the
+# next three, and the first code after CALEN falls is dropped before CAL_DONE,
+# so trim, cal_en and ladder_en have two periods to reach the comparators.
+# cal_sat is read with CAL_DONE, which rises four cycles after it settles.
+set_multicycle_path -setup 2 -to [get_ports {trim[*] cal_en ladder_en cal_sat}]
+set_multicycle_path -hold 1 -to [get_ports {trim[*] cal_en ladder_en cal_sat}]

@@ -2,10 +2,10 @@
 `default_nettype none
 
 // Digital part of the ADC: the start-up trim search and the encoder. The
-// encoder works on DEC as the comparators' latches hold it and loads CODE
-// albrix_pkg::CODE_LATENCY edges after the evaluation. The search samples
-// DEC on its own gated clock and also owns the reset synchroniser, so that
-// cal_en, ladder_en and the first search step follow one release edge.
+// encoder registers DEC and loads CODE albrix_pkg::CODE_LATENCY edges after
+// the evaluation. The search votes on the same DEC register, runs on its own
+// gated clock and owns the reset synchroniser, so that cal_en, ladder_en and
+// the first search step follow one release edge.
 module albrix_logic #(
   parameter int N_SETTLE = 26
 ) (
@@ -20,13 +20,14 @@ module albrix_logic #(
   output logic      [3:0]  code
 );
 
-  logic reset_n;
-  logic calibrating;
+  logic        reset_n;
+  logic        calibrating;
+  logic [14:0] dec_q;
 
   cal_search #(.N_SETTLE(N_SETTLE)) u_search (
     .clk         (clk),
     .rst_n       (rst_n),
-    .dec         (dec),
+    .dec_sample  (dec_q),
     .reset_n     (reset_n),
     .trim        (trim),
     .calibrating (calibrating),
@@ -38,6 +39,7 @@ module albrix_logic #(
     .clk   (clk),
     .rst_n (reset_n),
     .dec   (dec),
+    .dec_q (dec_q),
     .code  (code)
   );
 

@@ -5,7 +5,7 @@
 package albrix_pkg;
 
   // CLKD edges from the edge of an evaluation to the edge that loads its code
-  localparam int CODE_LATENCY = 1;
+  localparam int CODE_LATENCY = 2;
 
 endpackage
 

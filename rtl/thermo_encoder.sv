@@ -1,15 +1,17 @@
 `timescale 1ns/1ps
 `default_nettype none
 
-// Thermometer to binary encoder on the comparators' own SR latches. DEC is
-// held from one evaluation to the next, so the latches are the sampling
-// register and the only flops here are the four of the code. The bubble
-// correction (a three-input majority) is folded into the edge detect, which
-// leaves two four-input products per edge ahead of a NAND-NAND OR plane.
+// Thermometer to binary encoder. DEC is registered once on the logic clock,
+// and the bubble correction (a three-input majority) is folded into the edge
+// detect, which leaves two four-input products per edge ahead of a NAND-NAND
+// OR plane into the code register. DEC goes through a register first because
+// the hold delay that the flow puts on each DEC input at the fast corner
+// leaves no room for the encoder before the next edge at the slow one.
 module thermo_encoder (
   input  wire logic        clk,
   input  wire logic        rst_n,
   input  wire logic [14:0] dec,
+  output logic      [14:0] dec_q,
   output logic      [3:0]  code
 );
 
@@ -20,9 +22,14 @@ module thermo_encoder (
   logic [3:0]  code_next;
 
   // the benches pair inputs with codes through this constant
-  if (albrix_pkg::CODE_LATENCY != 1) begin : latency_check
-    $error("albrix_pkg::CODE_LATENCY is not the encoder's one register");
+  if (albrix_pkg::CODE_LATENCY != 2) begin : latency_check
+    $error("albrix_pkg::CODE_LATENCY is not the encoder's two registers");
   end
+
+  // decision register
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) dec_q <= '0;
+    else        dec_q <= dec;
 
   // thermometer, padded with a 1 below and two 0s above
   // The top swaps the inputs of comparators 0 to 6, so those are inverted.
@@ -30,7 +37,7 @@ module thermo_encoder (
     padded[0]     = 1'b1;
     padded[17:16] = 2'b00;
     for (int i = 0; i < 15; i++)
-      padded[i + 1] = (i >= SWAPPED) ? dec[i] : ~dec[i];
+      padded[i + 1] = (i >= SWAPPED) ? dec_q[i] : ~dec_q[i];
   end
 
   // edge detect with the majority folded in

@@ -424,3 +424,43 @@ The code-15 case stays in the logic bench's tests as an expected failure and
 in the pending list. The fix belongs in the model: its search should take six
 decisions at each code with the second to fourth as votes, and the settling
 wait at code 16 before bit 4.
+
+Closing the flow on the reworked logic
+--------------------------------------
+
+The flow bench on the reworked logic merged with main (``signoff sim signoff/albrix.toml flow --corner tt -j 1``)
+gave a setup slack of -0.884 ns at the slow corner, hold -0.069 ns and 1.52 mW. The worst path ran from a DEC
+input through 0.77 ns of hold delay that the flow adds for the fast corner, and then through the encoder into
+CODE. The encoder's path does not close in the cycle once that delay is in, so DEC is registered first again
+(CODE_LATENCY 2), as the Operation section allows. The search now votes on the encoder's DEC register instead of
+a sample register of its own, so each DEC input carries one hold delay instead of two in series.
+
+The search's paths were then cut by flops ahead of their fan-out:
+
+- ``decide`` and ``finished`` are registered a cycle early, so the count decode drives neither the 75 trim enables
+  nor the clock gate's enable, whose clock pin sits at the root of the tree while the search's flops sit at its
+  far end.
+- the bit under test is a one-hot ``bit_select`` register.
+- the saturation test on bits 4 to 1 is registered while bit 0 is voted, so CAL_SAT still settles on the edge
+  that ends the search.
+
+The SDC gives trim, cal_en, ladder_en and cal_sat two periods, because the search skips the first evaluation after
+a trim change, the first code after CALEN falls never reaches CAL_DONE, and CAL_SAT is read with CAL_DONE. The hold
+repair margin went from 0.05 to 0.1 ns.
+
+===============================================  =========  ========  =========
+Flow bench on this branch                        Setup      Hold      Power
+===============================================  =========  ========  =========
+merged with main, CODE_LATENCY 1                 -0.884 ns  -0.069    1.52 mW
+DEC register first                               -0.413     0.071     2.01
+with the decide and finished strobes, one-hot    -0.133     -0.009    1.90
+with the multicycle outputs, hold margin 0.1     -0.009     0.126     1.91
+with cal_sat multicycle                          0.004      -0.014    1.91
+search votes on the encoder's DEC register       -0.122     0.097     2.10
+===============================================  =========  ========  =========
+
+In the last run the worst path is the code output. The tree builder pads the free-running registers with 0.7 ns
+of delay buffers (CTS-0033, balancing latency) to match the gated branch, so CODE leaves 1.52 ns after the
+CLKD port edge against 1.40 ns allowed by the 0.5 ns output budget. ``-delay_buffer_derate 0`` did not stop the
+padding (same result). The logic's power estimate stays about twice the 1.0 mW goal. This branch is still not
+merged, for the ss_cold ramp above.
