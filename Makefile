@@ -4,7 +4,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 
-.PHONY: all test unit generated rtl layout layout-png signoff sine model pending tables crossings flow flow-bench logic-bench clean
+.PHONY: all test unit generated rtl layout layout-png signoff sine model agreement pending tables crossings flow flow-bench logic-bench clean
 
 all: rtl
 
@@ -19,7 +19,7 @@ unit:
 # generated netlists and tables are committed; check they match their scripts
 # (untracked counts as changed)
 GENERATED := cells/albrix_adc.spice benches/adc_harness.spice \
-  benches/ramp_table.sv benches/sine_table.sv benches/residual_window.sv
+  benches/ramp_table.sv benches/sine_table.sv benches/residual_window.sv benches/agreement_table.sv
 
 generated:
 	$(PYTHON) cells/albrix_adc.py && $(PYTHON) benches/adc_harness.py && $(PYTHON) benches/stimulus.py
@@ -37,6 +37,10 @@ sine: rtl
 # model figures at typical from the model bench's block runs
 model: layout
 	signoff sim signoff/albrix.toml model --corner tt -j 1 --out build/signoff/model_tt
+
+# the model against the whole converter's fine ramp at typical, on two cores
+agreement: rtl layout
+	signoff sim signoff/albrix.toml agreement --corner tt -j 2 --out build/signoff/ag_tt
 
 # drawn comparator
 layout: build/layout/cmp_t140.gds

@@ -18,8 +18,13 @@ SIZES = 8
 BITS = 5
 MID_CODE = 16
 TOP_CODE = 2 ** BITS - 1
-SKIPPED = 2
-VOTES = 3
+# The logic holds a trial code for six evaluations and votes on the second to
+# fourth. The first still carries the previous code's trim through the
+# pipeline, and the last two only set the prior for the next code.
+EVALUATIONS = 6
+VOTED = (1, 2, 3)
+# evaluations at code 16 on the settled taps before bit 4, the logic's N_SETTLE
+SETTLE_EVALUATIONS = 26
 
 SAMPLE_RATE_HZ = 500e6
 SINE_SAMPLES = 128
@@ -69,6 +74,7 @@ class Parameters:
     noise_sigma_mv: float = 0.0
     input_pole_hz: float = math.inf
     sampling_offset_ps: tuple = (0.0,) * SIZES
+    tap_pairs_mv: tuple = None   # settled TAP_Ps - TAP_Ns of each size, size 0 first
 
 
 def _number(value, name):
@@ -119,6 +125,8 @@ def parameters_from_dict(table):
             raise ModelError("input_pole_hz must be positive")
     if "sampling_offset_ps" in table:
         parameters.sampling_offset_ps = _numbers(table["sampling_offset_ps"], SIZES, "sampling_offset_ps")
+    if "tap_pairs_mv" in table:
+        parameters.tap_pairs_mv = _numbers(table["tap_pairs_mv"], SIZES, "tap_pairs_mv")
     if parameters.mismatch_sigma_mv < 0 or parameters.noise_sigma_mv < 0:
         raise ModelError("a sigma is negative")
     return parameters
@@ -155,6 +163,13 @@ def tap_mv(comparator, gain_error):
     return (comparator - MIDDLE) * LSB_MV * (1 - gain_error)
 
 
+def own_tap_mv(parameters, comparator):
+    """The tap pair that comparator's search sees in its own frame, measured where the bench gives it."""
+    if parameters.tap_pairs_mv is not None:
+        return parameters.tap_pairs_mv[size_of(comparator)]
+    return abs(tap_mv(comparator, parameters.ladder_gain_error))
+
+
 def shared_kick_mv(parameters, comparator, others_high):
     """Own-frame threshold shift from the other fourteen deciding on the shared input.
 
@@ -175,7 +190,7 @@ def draw_offsets(parameters, rng):
 def search(parameters, comparator, offset_mv=0.0, rng=None):
     """The logic's search on one comparator: (code, saturated)."""
     size = parameters.sizes[size_of(comparator)]
-    tap = abs(tap_mv(comparator, parameters.ladder_gain_error))
+    tap = own_tap_mv(parameters, comparator)
     sigma = parameters.noise_sigma_mv
 
     def decide(code, prior):
@@ -183,16 +198,17 @@ def search(parameters, comparator, offset_mv=0.0, rng=None):
         return int(tap + noise > calibration_threshold_mv(size, code, prior) + offset_mv)
 
     code = MID_CODE
-    prior = decide(code, 0)
+    prior = 0
+    for _ in range(SETTLE_EVALUATIONS):
+        prior = decide(code, prior)
     for bit in reversed(range(BITS)):
         code |= 1 << bit
-        for _ in range(SKIPPED):
-            prior = decide(code, prior)
         ones = 0
-        for _ in range(VOTES):
+        for k in range(EVALUATIONS):
             prior = decide(code, prior)
-            ones += prior
-        if 2 * ones < VOTES:
+            if k in VOTED:
+                ones += prior
+        if 2 * ones < len(VOTED):
             code &= ~(1 << bit)
     return code, code in (0, TOP_CODE)
 
