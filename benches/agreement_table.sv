@@ -8,7 +8,7 @@ module stimulus_table (
 );
 
   assign length = 10'd128;
-  assign tail   = 4'd4;
+  assign tail   = 4'd3;
   assign idle   = -12'sd800;
 
   always_comb
