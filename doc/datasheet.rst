@@ -172,12 +172,12 @@ The calibration trims every comparator against the ladder once, after reset, and
 2. REFP and REFN have settled to within 0.1 mV of their final values (the ladder's error budget is 0.5 mV on the outermost tap pair, and a reference at 85% of its span would move the outer thresholds by about 21 mV without setting CAL_SAT),
 3. CLK is running at its final rate.
 
-After RST_N rises, the logic turns the ladder on, waits 26 cycles for the tap pairs to settle, searches bits 4 to 0 with a majority of three decisions each, turns the ladder off and gates the clock of the calibration registers. CAL_DONE rises four cycles after the search ends, so the first code seen with CAL_DONE high comes from the input. The whole sequence takes 61 clock cycles (about 122 ns at 500 MS/s). CAL_SAT high means the reference was missing or out of range, and the codes must not be used.
+RST_N clears the logic at once, and its release is taken through two flops on CLKD. Two edges after RST_N rises, the logic turns the ladder on, waits 26 cycles for the tap pairs to settle, searches bits 4 to 0 with a majority of three decisions each, turns the ladder off and gates the clock of the calibration registers. CAL_DONE rises four cycles after the search ends, so the first code seen with CAL_DONE high comes from the input. The whole sequence takes 63 clock cycles (about 126 ns at 500 MS/s). CAL_SAT high means the reference was missing or out of range, and the codes must not be used.
 
 Conversion
 ----------
 
-The comparators evaluate on the rising edge of CLK and reset while it is low. Each decision is held in a latch until the next evaluation and sampled by the logic on the next rising edge of the logic clock CLKD. CLKD is taken from the comparator clock's buffer chain and lags CLKA by about 0.13 ns at ff_cold and 0.26 ns at ss_cold (clock bench, development runs), so that each DEC changes between 0.1 and 1.0 ns after the CLKD edge of its own evaluation, the window that the logic's input delays assume. CODE follows two register stages later, three clock edges after the evaluation.
+The comparators evaluate on the rising edge of CLK and reset while it is low. Each decision is held in a latch until the next evaluation, and the encoder works on these latches directly. CLKD is taken from the comparator clock's buffer chain and lags CLKA by about 0.13 ns at ff_cold and 0.26 ns at ss_cold (clock bench, development runs), so that each DEC changes between 0.1 and 1.0 ns after the CLKD edge of its own evaluation, the window that the logic's input delays assume. CODE is loaded on the next rising edge of CLKD, one clock edge after the evaluation.
 
 Results
 -------
