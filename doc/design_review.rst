@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. V1, V2 and W1 to W8 came from the review of the landing that met every built row on the schematic, when the plan was revised, and W7 and W8 wait for the reworked logic. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
+The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. V1, V2 and W1 to W8 came from the review of the landing that met every built row on the schematic, when the plan was revised, and W7 and W8 came in with the reworked logic. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +115,20 @@ The architecture was reviewed before any design work, and a second reading of th
    * - W5
      - The logic alone draws about as much as the power limit, because the search's registers and their gated clock tree keep switching and the encoder has its own register of the fifteen decisions.
      - blocks the power limit in fact
-     - Not yet fixed on main. The flow bench now estimates the logic's power from a VCD of the tone record after the search: 3.05 mW on the first landing's logic (``signoff sim signoff/albrix.toml flow`` on ba72e99, flow note). The logic reworked as the Operation section says is on branch logic and is not merged, because its ramp at ss_cold printed no codes (pending row flow_setup).
+     - The search, its DEC votes and its clock stop after calibration behind the kit's clock gate, and the search votes on the encoder's DEC register instead of a register of its own. The flow bench estimates 2.10 mW for the logic after calibration, from 3.05 mW on the first landing's logic, against the 1.0 mW goal (``signoff sim signoff/albrix.toml flow`` on main after the merge of branch logic, logic note).
      - flow bench (power figure); pending row logic_power
    * - W6
      - The encoder path from DEC to CODE had no timing budget and misses setup at the slow Liberty.
      - blocks flow_setup
-     - Not yet fixed on main. The flow bench gives -0.067 ns of setup slack at the slow corner on the first landing's logic, with the worst paths on the trim outputs and the search's counter, not yet on DEC (flow note). The reworked encoder on branch logic is estimated at 0.62 to 0.67 ns for the logic alone, against the 0.7 ns budget (logic note on that branch).
+     - The encoder straight from DEC into CODE missed by 0.88 ns at the slow corner, because the flow puts 0.77 ns of hold delay on each DEC input for the fast corner. DEC is registered first (CODE_LATENCY 2), as the Operation section allows, and the encoder path now closes. The search's enables come from flops. The remaining miss, -0.122 ns, is the CODE output behind the clock tree's delay padding (logic note, Closing the flow on the reworked logic).
      - flow bench (setup slack); pending row albrix:spec:flow_setup
+   * - W7
+     - An unsynchronised reset release can leave CALEN low for the whole search.
+     - blocks start-up
+     - rst_n is released through a two-flop synchroniser on CLKD, and CALEN and LADEN come from one state flop in a Gray-coded state. The reset tree's skew itself cannot show in register-transfer simulation, so the logic bench covers the sequence and the flow covers the recovery and removal checks.
+     - logic bench (release at nine phases of CLKD and seven resets in mid-run), flow bench (asynchronous group, 0.52 ns recovery slack at the slow corner)
+   * - W8
+     - A shorter pipeline shifts the ramp's transition levels without an error.
+     - risks transition_error and model_agreement
+     - The latency is CODE_LATENCY in rtl/albrix_pkg.sv. benches/stimulus.py reads it, every post script and the logic bench use it, and the encoder refuses to elaborate with another value. The ramp post script refuses a record whose full-scale steps do not read codes 15 and 0.
+     - tests/test_code_latency.py (a step through the RTL), tests/test_post_scripts.py (latency off by one either way), logic bench (every code after CAL_DONE)
