@@ -59,7 +59,7 @@ Trim step                                  2.25      3.69      4.69      mV     
 Trim range below the mid code              40.4      60.6      68.6      mV      extracted  45 mV, missed at ss_cold
 Trim range above the mid code              36.2      56.3      64.3      mV      extracted  45 mV, missed at ss_cold
 DEC after the logic clock                  0.21                0.98      ns      extracted  window 0.1 to 1.0 ns
-Start-up calibration                                 61                  cycles  RTL        N_SETTLE 26
+Start-up calibration                                 63                  cycles  RTL        N_SETTLE 26
 =========================================  ========  ========  ========  ======  =========  ==================================
 
 The residual threshold error after the search is specified at the slow corners over 40 mismatch samples. In the same run 7 samples at each slow corner gave no figure because a decision was still between logic levels at the next evaluation. The other 33 reached 6.63 mV at ss_cold (5 samples above the 5 mV limit) and 4.88 mV at ss_hot. Every limit that a figure above misses stands in signoff/pending with its cause.
@@ -177,7 +177,7 @@ RST_N clears the logic at once, and its release is taken through two flops on CL
 Conversion
 ----------
 
-The comparators evaluate on the rising edge of CLK and reset while it is low. Each decision is held in a latch until the next evaluation, and the encoder works on these latches directly. CLKD is taken from the comparator clock's buffer chain and lags CLKA by about 0.13 ns at ff_cold and 0.26 ns at ss_cold (clock bench, development runs), so that each DEC changes between 0.1 and 1.0 ns after the CLKD edge of its own evaluation, the window that the logic's input delays assume. CODE is loaded on the next rising edge of CLKD, one clock edge after the evaluation.
+The comparators evaluate on the rising edge of CLK and reset while it is low. Each decision is held in a latch until the next evaluation and registered by the logic on the next rising edge of CLKD. CLKD is taken from the comparator clock's buffer chain and lags CLKA by about 0.13 ns at ff_cold and 0.26 ns at ss_cold (clock bench, development runs), so that each DEC changes between 0.1 and 1.0 ns after the CLKD edge of its own evaluation, the window that the logic's input delays assume. The encoder works on that register, and CODE is loaded one edge later, two CLKD edges after the evaluation (CODE_LATENCY in rtl/albrix_pkg.sv).
 
 Results
 -------
