@@ -312,7 +312,7 @@ Trim step outside 3 to 6 mV at the crossings (open)
     that the window allows, so only a smaller spread can fix it. See the
     Crossings document, section Misses.
 
-Decision time of 0.94 ns at ss_cold on the drawn cell (open)
+Decision time of 0.94 ns at ss_cold on the drawn cell (met by the fourth attempt)
     The extracted cmp_t140 decides in 0.937 ns at ss_cold against the 0.8 ns
     row (``signoff sim signoff/cmp_t140.toml decision --corner ss_cold -j 1``
     on 1d226dc). Saving the internal nodes of that deck shows where the time
@@ -371,6 +371,16 @@ Decision time of 0.94 ns at ss_cold on the drawn cell (open)
     mid-rail at the slow corner, and either is a change of topology that
     goes through the design review first.
 
+    Before the fourth attempt we put wire loads on the schematic's cmp_t140
+    (the comparator_wires instance of the undrawn cells, in a scratch copy
+    of 5d68273 with cmp_t140's layout key removed, ``signoff sim
+    signoff/albrix.toml decision --corner ss_cold -j 1``). Without wire
+    loads it decided in 0.6745 ns, and with the undrawn cells' estimates
+    (DP and DN 9.3 fF, the others 1 to 2 fF) in 0.843 ns. Raising OUTP and
+    OUTN alone to the extracted 4.2 fF gave 0.974 ns, TAIL alone at 9 fF
+    0.851 ns and GP and GN alone at 12 fF 0.8425 ns, so the time goes into
+    the wiring of OUTP, OUTN, DP and DN.
+
     The fourth attempt changed only the drawing, to take wiring off OUTP,
     OUTN, DP and DN (cmp_t140 layout note, Floorplan). The gates on OUTP
     and OUTN now cross channel K as poly lines, each shared by an NMOS in
@@ -417,7 +427,9 @@ Decision time of 0.94 ns at ss_cold on the drawn cell (open)
     build/signoff/l4_res``) gave 1.625 and 4.625 mV, and in two samples a
     decision was still between logic levels before the next evaluation, so
     the residual rows have no figure from this run. The converter's own
-    decision row (signoff/albrix.toml) was not rerun.
+    decision row gave the same four figures (``signoff sim
+    signoff/albrix.toml decision --corner ss_cold,ss_hot,tt,ff_cold -j 2``
+    on main after the merge of 295fac1).
 
 Quick testbench search pinned at ff_hot_low
     The code 31 threshold of cmp_t140 reached 260 mV, above its 248 mV
