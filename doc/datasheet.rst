@@ -37,7 +37,7 @@ VDD, VSS       supply     1.2 V and ground
 Key parameters
 --------------
 
-Every figure is a simulation. "Extracted" means the run simulated cmp_t140 (comparators 0 and 14) from its extracted layout and every other cell from its schematic, "model" that it comes from the Python model with parameters from block runs at the same corner, and "flow" that it is the kit's OpenROAD flow's estimate. Unless the run column says otherwise, the run is the clean-clone CI run of 5a4582e (``bash .ci/run``). Min and max are over the four corners of the specification (tt, ss_cold, ss_hot and ff_cold), and typical is tt.
+Every figure is a simulation. "Extracted" means the run simulated cmp_t140 (comparators 0 and 14) from its extracted layout and every other cell from its schematic, "model" that it comes from the Python model with parameters from block runs at the same corner, and "flow" that it is the kit's OpenROAD flow's estimate. The run is the clean-clone CI run of 5a7394e (``bash .ci/run``). Min and max are over the four corners of the specification (tt, ss_cold, ss_hot and ff_cold), and typical is tt.
 
 =========================================  ========  ========  ========  ======  =========  ==================================
 Parameter                                  Min       Typical   Max       Unit    Source     Note
@@ -46,23 +46,24 @@ Resolution                                           4                   bit
 Sample rate                                          500                 MS/s
 Output codes on a full-scale ramp          16        16        16                extracted
 Code reversals on a rising ramp            0         0         0                 extracted
-Transition error after calibration                   4.25      4.25      mV      extracted  limit 6 mV, 2 mV ramp grid
+Transition error after calibration                   3.75      4.25      mV      extracted  limit 6 mV, 2 mV ramp grid
 ENOB, 238.28125 MHz, 128 samples                     4.03                bit     extracted  tt only
-ENOB at Nyquist                            3.82      4.00      4.00      bit     model      no noise or mismatch yet
-DNL after calibration                                0.17      0.38      LSB     model      no noise or mismatch yet
-INL after calibration                                0.11      0.38      LSB     model      no noise or mismatch yet
+ENOB at Nyquist                            3.89      3.95      3.95      bit     model      with mismatch, noise estimated
+DNL after calibration                                0.20      0.23      LSB     model      one mismatch draw a corner
+INL after calibration                                0.23      0.32      LSB     model      one mismatch draw a corner
+Model against transistor levels                      2.27                mV      both       limit 3 mV, tt only
 Analog supply power, ladder off                      1.71                mW      extracted  tt only
-Logic power after calibration                        3.05                mW      flow       typical Liberty, tone activity
-Decision time, 2 mV overdrive              0.48      0.61      0.94      ns      extracted  limit 0.8 ns, missed at ss corners
-Kickback at the input, 200 ohm source      1.93      2.40      2.41      mV      extracted
-Trim step                                  2.25      3.69      4.69      mV      extracted  limit 3 to 6 mV, missed at ss_cold
+Logic power after calibration                        2.10                mW      flow       typical Liberty, tone activity
+Decision time, 2 mV overdrive              0.46      0.57      0.80      ns      extracted  limit 0.8 ns
+Kickback at the input, 200 ohm source      1.96      2.35      2.35      mV      extracted
+Trim step                                  2.375     3.69      4.75      mV      extracted  limit 3 to 6 mV, missed at ss_cold
 Trim range below the mid code              40.4      60.6      68.6      mV      extracted  45 mV, missed at ss_cold
-Trim range above the mid code              36.2      56.3      64.3      mV      extracted  45 mV, missed at ss_cold
-DEC after the logic clock                  0.21                0.98      ns      extracted  window 0.1 to 1.0 ns
+Trim range above the mid code              36.8      56.9      64.4      mV      extracted  45 mV, missed at ss_cold
+DEC after the logic clock                  0.21                0.90      ns      extracted  window 0.1 to 1.0 ns
 Start-up calibration                                 63                  cycles  RTL        N_SETTLE 26
 =========================================  ========  ========  ========  ======  =========  ==================================
 
-The residual threshold error after the search is specified at the slow corners over 40 mismatch samples. In the same run 7 samples at each slow corner gave no figure because a decision was still between logic levels at the next evaluation. The other 33 reached 6.63 mV at ss_cold (5 samples above the 5 mV limit) and 4.88 mV at ss_hot. Every limit that a figure above misses stands in signoff/pending with its cause.
+The residual threshold error after the search is specified at the slow corners over 40 mismatch samples. In the same run 8 samples at ss_cold and 2 at ss_hot gave no figure, because a decision was still between logic levels before the next evaluation. The others reached 5.375 mV at ss_cold (one sample above the 5 mV limit) and 4.125 mV at ss_hot. Every limit that a figure above misses stands in signoff/pending with its cause.
 
 Figures by corner
 -----------------
@@ -72,24 +73,24 @@ Same run as above.
 =====================================  ========  ========  ========  ========  ======
 Figure                                 tt        ss_cold   ss_hot    ff_cold   Unit
 =====================================  ========  ========  ========  ========  ======
-Transition error (ramp)                4.25      4.25      4.25      1.75      mV
+Transition error (ramp)                3.75      4.25      4.25      1.75      mV
 Earliest DEC after CLKD                0.229     0.256     0.267     0.214     ns
-Latest DEC after CLKD                  0.747     0.979     0.913     0.512     ns
-Decision time (cmp_t140 extracted)     0.607     0.937     0.812     0.481     ns
-Kickback                               2.40      2.03      1.93      2.41      mV
-Smallest trim step                     3.69      2.25      3.00      4.19      mV
-Largest trim step                      4.06      2.81      3.38      4.69      mV
-Model ENOB at Nyquist                  4.00      3.97      3.82      3.92      bit
-Model DNL                              0.17      0.30      0.38      0.26      LSB
-Model INL                              0.11      0.26      0.38      0.16      LSB
+Latest DEC after CLKD                  0.695     0.847     0.898     0.513     ns
+Decision time (cmp_t140 extracted)     0.569     0.797     0.736     0.457     ns
+Kickback                               2.35      2.12      1.96      2.35      mV
+Smallest trim step                     3.69      2.375     3.06      4.19      mV
+Largest trim step                      4.06      2.81      3.50      4.75      mV
+Model ENOB at Nyquist                  3.95      3.94      3.92      3.89      bit
+Model DNL                              0.20      0.23      0.16      0.23      LSB
+Model INL                              0.23      0.32      0.22      0.18      LSB
 Ladder gain error (model bench)        0.146     0.161     0.153     0.140     %
-Input network pole (model bench)       1757      1523      1656      1880      MHz
+Input network pole (model bench)       1768      1534      1667      1890      MHz
 =====================================  ========  ========  ========  ========  ======
 
 Plots
 -----
 
-The plots are drawn by ``doc/plots.py`` from the run folders of the same CI run (``python3 doc/plots.py build/signoff/albrix/spec "CI run of 5a4582e"``), and the layout picture by ``make layout-png``.
+The plots are drawn by ``doc/plots.py`` from the run folders of the same CI run (``python3 doc/plots.py build/signoff/albrix/spec "CI run of 5a7394e"``), and the layout picture by ``make layout-png``.
 
 .. image:: transitions.png
 
@@ -97,7 +98,7 @@ The ramp's transition levels at the four corners, less their nominal levels. The
 
 .. image:: model_linearity.png
 
-DNL and INL from the model at each corner. The band is the range over 50 draws of the model's mismatch and noise. The model has neither yet, so the band is a line.
+DNL and INL from the model at each corner. The line is the median and the band the range over 50 draws of the model's mismatch and decision noise. At ss_cold the range reaches -1.0 LSB of DNL near transition 2 and 1.0 LSB of INL at transition 2 in some draws, while the model rows judge one draw a corner. We have not yet looked into those draws; the short trim range at ss_cold is the first suspect.
 
 .. image:: spectrum_tt.png
 
@@ -109,12 +110,12 @@ cmp_t140's threshold against its trim code at both priors, from the trim bench o
 
 .. image:: cmp_t140_layout.png
 
-The drawn cmp_t140, 23.5 um by 53.5 um.
+The drawn cmp_t140, 1,194 um2 in the LVS figure.
 
 Power and figure of merit
 -------------------------
 
-The analog part takes 1.71 mW at tt and 500 MS/s with the ladder off, measured on transistors in the sine run. The logic's power is the flow's estimate, 3.05 mW at the typical Liberty with the switching activity of the same tone after calibration, on the first landing's logic. Together that is about 4.76 mW, above the goal of 2.5 mW for the whole IP and 1.0 mW for the logic. Most of the logic's power goes into registers and a clock tree that keep running after calibration, and the reworked logic that stops them is not merged yet (logic note).
+The analog part takes 1.71 mW at tt and 500 MS/s with the ladder off, measured on transistors in the sine run. The logic's power is the flow's estimate, 2.10 mW at the typical Liberty with the switching activity of the same tone after calibration. Together that is about 3.81 mW, above the goal of 2.5 mW for the whole IP and 1.0 mW for the logic. The search and its clock stop after calibration, and most of what remains goes into the DEC and CODE registers and the free-running clock branch, which the tree builder pads with delay buffers (logic note).
 
 The Walden figure of merit P / (2^ENOB x fs) is given below beside the figures of Torfs et al. (Low-Power 4-bit Flash ADC for Ranging Applications, Table 1). Their figures are measured on silicon in 0.18 um CMOS at 1.8 V, ours are simulated, so the comparison shows only that the design is in the same range.
 
@@ -122,7 +123,7 @@ The Walden figure of merit P / (2^ENOB x fs) is given below beside the figures o
 Design                                   Technology  fs     ENOB     Power   FoM
 =======================================  ==========  =====  =======  ======  ==========
 Albrix, analog part (tt, simulated)      SG13G2      500    4.03     1.71    0.21 pJ
-Albrix, with the logic's flow estimate   SG13G2      500    4.03     4.76    0.58 pJ
+Albrix, with the logic's flow estimate   SG13G2      500    4.03     3.81    0.47 pJ
 Torfs et al., Table 1                    0.18 um     700    3.77     4.43    0.46 pJ
 =======================================  ==========  =====  =======  ======  ==========
 
@@ -136,13 +137,13 @@ Only cmp_t140 is drawn. The other areas are estimates, and the table says how ea
 ==========================  ===========  ====================================================
 Block                       Area (um2)   Source
 ==========================  ===========  ====================================================
-cmp_t140 (two instances)    2 x 1,260    drawn, the LVS figure of its layout
-Other 13 comparators        13 x 1,260   estimated as the drawn cell's footprint
+cmp_t140 (two instances)    2 x 1,194    drawn, the LVS figure of its layout
+Other 13 comparators        13 x 1,194   estimated as the drawn cell's footprint
 Calibration ladder          2,500        estimated, three times its devices (820 um2)
 Tail bias                   11,000       estimated, mainly the VBN decoupling gate (10,000 um2)
 Clock buffer                300          estimated from its 17 um2 of gate
 Logic                       26,761       core of the stock flow's placed and routed run
-Total                       60,000       sum of the above, rounded
+Total                       58,500       sum of the above, rounded
 ==========================  ===========  ====================================================
 
 Views

@@ -127,3 +127,5 @@ Open
 The sine run needs 390 ns (28 minutes of one core) for its 128 samples after a 125 ns start-up, so it stays above 25 minutes. Only a shorter search start would bring it down, and N_SETTLE can fall only with a faster ladder. The trim bench on the extracted cmp_t140, at about 16 s a transient, comes to 112 times 16 s, about 30 minutes a corner, against about an hour before. Going to 0.25 mV in the predicted windows would take it to about 80 transients (21 minutes), but the smallest step at ss_cold had 0.16 mV of margin in the CI run of 190a941, so we kept 0.125 mV. Note that a step is the difference of two thresholds, each within half the resolution, so the step figure can be off by 0.125 mV (0.0625 mV with the former bench). Main's 0.25 um trim unit (7f6a0d0), merged after these runs, leaves the smallest step at 3.03 mV at ss_cold, less than either error, so trim_step_min at ss_cold can read either side of 3 mV on either bench. The trim runs here predate that unit. The residual_mean row has had 4 of its 40 samples at each corner, and the transition_error row has not been run at ss_cold and ss_hot. Since every level up to 6 mV out should be measured, the inner windows should grow by 2 mV a side, to 7.5 mV below and 7 mV above each level. That costs 26 conversions (52 ns, about 4 minutes a run) and has not been done or run.
 
 A larger print step does not help. The residual deck with ``tran 100p 400n`` in place of ``tran 20p 400n`` (two samples at ss_cold, ``signoff sim signoff/albrix.toml residual --corner ss_cold --samples 2 -j 2`` on 88e4979, scratch edit) took 214 s a run, as in the CI run of 5a4582e, because the solver's own step control sets the step near every clock edge. Sample 1 ended its search one code higher (13 against 12) and read 4.375 mV instead of 6.625 mV, so that sample's search sits on a decision within the solver's numerical error. Sample 2 gave the CI run's figures exactly. The deck keeps 20 ps.
+
+The clean-clone CI run of 5a7394e took 92 minutes and 625 CPU minutes, 14 minutes more than that of 5a4582e. The agreement bench (28 minutes of one core and about 9 of another at tt), the planted ladder fault (four model runs of about 9 minutes) and the logic bench came in between. The converter's spec group took 4478 s and its three planted faults 1030 s. Summed over their runs, the residual bench took 16136 s of wall time, the ramps 7852 s, the trim runs 4088 s and the sine run 2034 s, on a machine running about eight simulations at a time.

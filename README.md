@@ -15,7 +15,7 @@ Albrix is a 4-bit, 500 MS/s flash ADC on IHP SG13G2, designed at transistor leve
 
 ## Results
 
-The figures below are from the clean-clone run of `bash .ci/run` on commit 5a4582e on 2026-12-25. Both configurations ended SIGNOFF OPEN: every row they miss is in the pending list. The circuits' figures are those of the earlier run of f43939d, whose circuits this run shares; the model and flow rows are new. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
+The figures below are from the clean-clone run of `bash .ci/run` on commit 5a7394e on 2026-12-25, which took 92 minutes. signoff/albrix.toml ended SIGNOFF OPEN, with every row it misses in the pending list and its three planted faults caught, and signoff/cmp_t140.toml ended SIGNOFF PASS. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
 
 <!-- results table, typed out by doc/results_table.py -->
 
@@ -23,37 +23,39 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit 5a458
 |---|---|---|---|---|---|
 | Output codes seen on a full-scale ramp after calibration | at least 16 | 16 | tt | met | albrix |
 | Code reversals on a rising full-scale ramp after calibration | at most 0 | 0 | tt | met | albrix |
-| ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s | at least 3.5 bit | 4.0284 bit | tt | met | albrix |
-| Supply power at 500 MS/s with the ladder off | at most 4 mW | 1.7116 mW | tt | met | albrix |
-| Largest gap between model and transistor transition levels | at most 3 mV |  |  | not measured | albrix |
-| Model ENOB at Nyquist after calibration | at least 3.75 bit | 3.8219 bit | ss_hot | met (stretch) | albrix |
-| Smallest threshold step between adjacent trim codes | at least 3 mV | 2.25 mV | ss_cold | missed | albrix |
-| Largest threshold step between adjacent trim codes | at most 6 mV | 4.6875 mV | ff_cold | met | albrix |
+| ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s | at least 3.5 bit | 4.0299 bit | tt | met | albrix |
+| Supply power at 500 MS/s with the ladder off | at most 4 mW | 1.712 mW | tt | met | albrix |
+| Largest gap between model and transistor transition levels | at most 3 mV | 2.27 mV | tt | met | albrix |
+| Model ENOB at Nyquist after calibration | at least 3.75 bit | 3.8884 bit | ff_cold | met (stretch) | albrix |
+| Smallest threshold step between adjacent trim codes | at least 3 mV | 2.375 mV | ss_cold | missed | albrix |
+| Largest threshold step between adjacent trim codes | at most 6 mV | 4.75 mV | ff_cold | met | albrix |
 | Threshold shift from the mid code to the lowest code | at least 45 mV | 40.438 mV | ss_cold | missed | albrix |
-| Threshold shift from the mid code to the highest code | at least 45 mV | 36.188 mV | ss_cold | missed | albrix |
-| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.9366 ns | ss_cold | missed | albrix |
-| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 2.4127 mV | ff_cold | met | albrix |
+| Threshold shift from the mid code to the highest code | at least 45 mV | 36.812 mV | ss_cold | missed | albrix |
+| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.7965 ns | ss_cold | met | albrix |
+| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 2.3523 mV | ff_cold | met | albrix |
 | Worst residual threshold error after the search, either prior code | at most 5 mV |  |  | not measured | albrix |
-| Failures of the self-checking logic bench around the model | at most 0 |  |  | not measured | albrix |
-| Unknown output bits after reset in Icarus | at most 0 |  |  | not measured | albrix |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | -0.067 ns | tt | missed | albrix |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.077 ns | tt | met | albrix |
+| Failures of the self-checking logic bench around the model | at most 0 | 0 | tt | met | albrix |
+| Unknown output bits after reset in Icarus | at most 0 | 0 | tt | met | albrix |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | -0.122 ns | tt | missed | albrix |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.071 ns | tt | met | albrix |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | tt | met | albrix |
 | On-chip variation derate applied to the flow's timing | at least 5 % | 5 % | tt | met | albrix |
 | Mean residual after the search, both priors averaged, with its sign | at least -1, at most 1 mV |  |  | not measured | albrix |
 | CAL_SAT after the start-up search of the sine run | at most 0 | 0 | tt | met | albrix |
-| Largest distance of a ramp transition from its nominal level after calibration | at most 6 mV | 4.25 mV | tt | met | albrix |
+| Largest distance of a ramp transition from its nominal level after calibration | at most 6 mV | 4.25 mV | ss_cold | met | albrix |
 | Earliest DEC change after the logic's clock, after full-scale steps | at least 0.1 ns | 0.2143 ns | ff_cold | met | albrix |
-| Latest DEC change after the logic's clock, on the ramp | at most 1 ns | 0.9785 ns | ss_cold | met | albrix |
-| Clock edge to half-supply output split at 2 mV overdrive, extracted layout | at most 0.8 ns | 0.9366 ns | ss_cold | missed | cmp_t140 |
+| Latest DEC change after the logic's clock, on the ramp | at most 1 ns | 0.8978 ns | ss_hot | met | albrix |
+| Model DNL after calibration, worst of codes 1 to 14 | at most 0.5 LSB | 0.228 LSB | ss_cold | met | albrix |
+| Model INL after calibration, against the nominal levels | at most 0.5 LSB | 0.323 LSB | ss_cold | met | albrix |
+| Clock edge to half-supply output split at 2 mV overdrive, extracted layout | at most 0.8 ns | 0.7965 ns | ss_cold | met | cmp_t140 |
 
 <!-- end of results table -->
 
-The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual row has no worst figure because 7 of its 40 samples at each slow corner gave none (a decision was still between logic levels at the next evaluation). Over the 33 samples that gave one, the residual reached 6.63 mV at ss_cold (5 samples above 5 mV) and 4.88 mV at ss_hot, and the signed mean was -0.83 mV at ss_cold and +0.41 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt, and the power row is measured with the ladder off. The model's row is the specification's stretch row, from the model bench's block runs without noise and mismatch (doc/notes/model.rst); its DNL and INL at ss_hot were 0.38 and 0.38 LSB. The flow rows come from the kit's stock OpenROAD flow on the first landing's logic, whose power the flow estimates at 3.05 mW after calibration (doc/notes/flow.rst).
+The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual rows have no worst figure because 8 of the 40 samples at ss_cold and 2 at ss_hot gave none: the search homes in on the threshold, and there a decision was still between logic levels before the next evaluation. Over the samples that gave one, the residual reached 5.375 mV at ss_cold (one sample above 5 mV) and 4.125 mV at ss_hot, and the signed mean was -1.23 mV at ss_cold and +0.07 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt, and the power row is measured with the ladder off. The model rows come from the model bench's block runs with the comparator's mismatch and its .noise estimate (doc/notes/model.rst), and the agreement row compares the model at the transistor search's own trim codes with a 1 mV ramp at tt. The flow rows come from the kit's stock OpenROAD flow on the reworked logic, whose power the flow estimates at 2.10 mW after calibration (doc/notes/flow.rst, logic note).
 
-On the schematic alone the trim rows hold at the four corners (3.03 mV smallest step at ss_cold, 5.91 mV largest at ff_cold, `signoff sim signoff/albrix.toml trim --corner ss_cold,ff_cold` on 7f6a0d0) and the decision time at ss_cold is 0.695 ns (on 976cdd4). The drawn cell's DP and DN wiring and its incomplete reset of DP and DN at the slow corners are what the unmet rows share (doc/notes/cmp_t140_layout.rst, design review W4). Three attempts at the ss_cold decision time (wider DP and DN reset devices, a wider latch with a larger tail, a reset of the floating TAIL node) are recorded in doc/notes/comparator_design.rst, and none went into the cells. The ramp prints every transition level, and the levels of this run lie within 4.25 mV of nominal at every corner, against 10.3 mV at tt and 12.4 mV at ff_cold before the neutralised input pair (design review V2). The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
+The drawn cmp_t140 now meets the decision-time row at every corner (0.7965 ns at ss_cold), after its outputs and DP and DN were rewired (comparator note, fourth attempt). The trim rows still miss at ss_cold, where the drawn DP and DN wiring leaves a step of 2.375 mV (design review W4), and the thresholds after a 0 and after a 1 still lie 4.8 mV apart at ss_cold. The ramp prints every transition level, and the levels of this run lie within 4.25 mV of nominal at every corner. The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
-![Ramp codes after calibration at the four corners, CI run of 934d32b, same figures as f43939d](doc/ramp_codes.png)
+![Ramp codes after calibration at the four corners, CI run of 5a7394e](doc/ramp_codes.png)
 
 ![DEC changes against the window of the logic's input delays, CI run of 934d32b](doc/dec_window.png)
 
