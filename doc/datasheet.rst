@@ -98,7 +98,7 @@ The ramp's transition levels at the four corners, less their nominal levels. The
 
 .. image:: model_linearity.png
 
-DNL and INL from the model at each corner. The line is the median and the band the range over 50 draws of the model's mismatch and decision noise. At ss_cold the range reaches -1.0 LSB of DNL near transition 2 and 1.0 LSB of INL at transition 2 in some draws, while the model rows judge one draw a corner. We have not yet looked into those draws; the short trim range at ss_cold is the first suspect.
+DNL and INL from the model at each corner. The line is the median and the band the range over 50 draws of the model's mismatch and decision noise. At ss_cold the range reaches -1.0 LSB of DNL near transition 2 and 1.0 LSB of INL at transition 2 in some draws, while the model rows judge one draw a corner. We have not yet looked into those draws. The short trim range at ss_cold is the first suspect.
 
 .. image:: spectrum_tt.png
 
