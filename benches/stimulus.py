@@ -74,17 +74,22 @@ def dac_code(mv):
     return code
 
 
-def ramp_windows():
-    """(low, high) input span in mV of each transition's window, in order."""
+def transition_windows(inner_mv, outer_mv):
+    """(low, high) input span in mV about each nominal level; the outer pair mirrors outer_mv about zero."""
     windows = []
     for k in range(1, COMPARATORS + 1):
-        low, high = INNER_WINDOW_MV
+        low, high = inner_mv
         if k == 1:
-            low, high = -OUTER_WINDOW_MV[1], -OUTER_WINDOW_MV[0]
+            low, high = -outer_mv[1], -outer_mv[0]
         elif k == COMPARATORS:
-            low, high = OUTER_WINDOW_MV
+            low, high = outer_mv
         windows.append((nominal_mv(k) + low, nominal_mv(k) + high))
     return windows
+
+
+def ramp_windows():
+    """(low, high) input span in mV of each transition's window, in order."""
+    return transition_windows(INNER_WINDOW_MV, OUTER_WINDOW_MV)
 
 
 def ramp_points():
@@ -122,15 +127,7 @@ def ramp_schedule():
 
 def agreement_windows():
     """(low, high) input span in mV of each transition's window on the agreement ramp."""
-    windows = []
-    for k in range(1, COMPARATORS + 1):
-        low, high = AGREEMENT_WINDOW_MV
-        if k == 1:
-            low, high = -AGREEMENT_OUTER_WINDOW_MV[1], -AGREEMENT_OUTER_WINDOW_MV[0]
-        elif k == COMPARATORS:
-            low, high = AGREEMENT_OUTER_WINDOW_MV
-        windows.append((nominal_mv(k) + low, nominal_mv(k) + high))
-    return windows
+    return transition_windows(AGREEMENT_WINDOW_MV, AGREEMENT_OUTER_WINDOW_MV)
 
 
 def agreement_points():
