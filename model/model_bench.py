@@ -310,12 +310,8 @@ def run_ngspice(path, run_dir):
     return status, log.read_text()
 
 
-def failed(text, status):
-    return status != 0 or bool(re.search(r"^\s*(Error|error)\b", text, re.M)) or "timestep too small" in text
-
-
 def check_run(text, status, name):
-    if failed(text, status):
+    if status != 0 or re.search(r"^\s*(Error|error)\b", text, re.M) or "timestep too small" in text:
         raise BenchError(f"{name}: ngspice failed (exit {status})")
 
 
@@ -403,8 +399,7 @@ def ladder_deck(header, netlist):
 
 
 def parse_ladder(text, status):
-    if failed(text, status):
-        raise BenchError("the ladder's operating point did not run")
+    check_run(text, status, "the ladder's operating point")
     pairs = {int(k): float(v) for k, v in re.findall(r"^ladder_pair_mv (\d+) (\S+)$", text, re.M)}
     if sorted(pairs) != list(range(1, SIZES)):
         raise BenchError(f"the ladder run gave tap pairs {sorted(pairs)}")
@@ -497,8 +492,7 @@ def integration_deck(centres_mv, header, netlist):
 
 
 def parse_integration(text, status):
-    if failed(text, status):
-        raise BenchError("the integration run failed")
+    check_run(text, status, "the integration run")
     found = {int(k): (float(w), float(v)) for k, w, v in re.findall(r"^integration (\d+) (\S+) (\S+)$", text, re.M)}
     if sorted(found) != list(range(SIZES)) or any(w <= 0 or not 0 < v < 2 for w, v in found.values()):
         raise BenchError(f"the integration run gave {found}")
@@ -576,8 +570,7 @@ def noise_estimate(centres_mv, run_dir):
     path = run_dir / "noise.sp"
     path.write_text(noise_deck(centres_mv, [level for _, level in windows], header, netlist))
     status, text = run_ngspice(path, run_dir)
-    if failed(text, status):
-        raise BenchError(f"the noise run failed ({path.with_suffix('.log')})")
+    check_run(text, status, f"the noise run ({path.with_suffix('.log')})")
     sigmas = []
     for k, (window_ps, _) in enumerate(windows):
         sigmas.append(integrated_noise_mv(*read_spectrum(run_dir / f"noise{k}.txt"), window_ps * 1e-12))
