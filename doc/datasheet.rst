@@ -13,6 +13,7 @@ Input full scale            320 mV peak-to-peak differential, 20 mV a code
 Input common mode           0.8 V
 Source impedance            200 ohm per side
 Sample rate                 500 MS/s
+Clock duty cycle            50 %
 Reference (REFP, REFN)      0.88 V and 0.72 V from 10 ohm or less
 Bias (IBIAS)                10 uA into the pin
 ==========================  =======================================
@@ -167,7 +168,7 @@ The top netlist is typed out by cells/albrix_adc.py. The model holds each compar
 Start-up sequence
 -----------------
 
-The calibration trims every comparator against the ladder once, after reset, and keeps the codes until the next reset. The trims are only as good as the reference and clock during the search, so the system must keep RST_N low until:
+The calibration trims every comparator against the ladder once, after reset, and keeps the codes until the next reset. The codes do not follow temperature. Codes found at -20 C and held at 85 C lose codes 0 and 15 at the slow corner, because the outer built-in thresholds rise with temperature while the held trim stays put. The system must therefore repeat the calibration (RST_N low, then high) whenever the temperature has moved since the last one. The trims are only as good as the reference and clock during the search, so the system must keep RST_N low until:
 
 1. VDD is within its range and IBIAS has settled (VBN is decoupled by about 55 pF and needs a few microseconds),
 2. REFP and REFN have settled to within 0.1 mV of their final values (the ladder's error budget is 0.5 mV on the outermost tap pair, and a reference at 85% of its span would move the outer thresholds by about 21 mV without setting CAL_SAT),
@@ -178,7 +179,7 @@ RST_N clears the logic at once, and its release is taken through two flops on CL
 Conversion
 ----------
 
-The comparators evaluate on the rising edge of CLK and reset while it is low. Each decision is held in a latch until the next evaluation and registered by the logic on the next rising edge of CLKD. CLKD is taken from the comparator clock's buffer chain and lags CLKA by about 0.13 ns at ff_cold and 0.26 ns at ss_cold (clock bench, development runs), so that each DEC changes between 0.1 and 1.0 ns after the CLKD edge of its own evaluation, the window that the logic's input delays assume. The encoder works on that register, and CODE is loaded one edge later, two CLKD edges after the evaluation (CODE_LATENCY in rtl/albrix_pkg.sv).
+The comparators evaluate on the rising edge of CLK and reset while it is low. Every figure is taken with a 50 % duty cycle. A shorter high phase leaves the slow-corner decisions too little time, and at 45 % decisions 2 mV from the threshold were seen to fail. Each decision is held in a latch until the next evaluation and registered by the logic on the next rising edge of CLKD. CLKD is taken from the comparator clock's buffer chain and lags CLKA by about 0.13 ns at ff_cold and 0.26 ns at ss_cold (clock bench, development runs), so that each DEC changes between 0.1 and 1.0 ns after the CLKD edge of its own evaluation, the window that the logic's input delays assume. The encoder works on that register, and CODE is loaded one edge later, two CLKD edges after the evaluation (CODE_LATENCY in rtl/albrix_pkg.sv).
 
 Results
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. V1, V2 and W1 to W8 came from the review of the landing that met every built row on the schematic, when the plan was revised, and W7 and W8 came in with the reworked logic. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
+The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. V1, V2 and W1 to W8 came from the review of the landing that met every built row on the schematic, when the plan was revised, and W7 and W8 came in with the reworked logic. X1 came from runs of the finished converter outside its benches' conditions. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The architecture was reviewed before any design work, and a second reading of th
      - risks transition_error and model_agreement
      - The latency is CODE_LATENCY in rtl/albrix_pkg.sv. benches/stimulus.py reads it, every post script and the logic bench use it, and the encoder refuses to elaborate with another value. The ramp post script refuses a record whose full-scale steps do not read codes 15 and 0.
      - tests/test_code_latency.py (a step through the RTL), tests/test_post_scripts.py (latency off by one either way), logic bench (every code after CAL_DONE)
+   * - X1
+     - Trim codes found at -20 C and held at 85 C lose codes 0 and 15 at the slow corner, and a 45 % clock duty cycle fails 2 mV decisions there.
+     - risks use in a system
+     - The datasheet asks for a new calibration after a temperature change and a 50 % duty cycle.
+     - datasheet, Start-up sequence and Operating conditions

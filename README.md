@@ -51,7 +51,7 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit 5a739
 
 <!-- end of results table -->
 
-The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual rows have no worst figure because 8 of the 40 samples at ss_cold and 2 at ss_hot gave none: the search homes in on the threshold, and there a decision was still between logic levels before the next evaluation. Over the samples that gave one, the residual reached 5.375 mV at ss_cold (one sample above 5 mV) and 4.125 mV at ss_hot, and the signed mean was -1.23 mV at ss_cold and +0.07 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt, and the power row is measured with the ladder off. The model rows come from the model bench's block runs with the comparator's mismatch and its .noise estimate (doc/notes/model.rst), and the agreement row compares the model at the transistor search's own trim codes with a 1 mV ramp at tt. The flow rows come from the kit's stock OpenROAD flow on the reworked logic, whose power the flow estimates at 2.10 mW after calibration (doc/notes/flow.rst, logic note).
+The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual rows have no worst figure because 8 of the 40 samples at ss_cold and 2 at ss_hot gave none: the search homes in on the threshold, and there a decision was still between logic levels before the next evaluation. Over the samples that gave one, the residual reached 5.375 mV at ss_cold (one sample above 5 mV) and 4.125 mV at ss_hot, and the signed mean was -1.23 mV at ss_cold and +0.07 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt. The power row is the analog part on transistors, measured with the ladder off. The logic adds the flow's 2.10 mW estimate, about 3.81 mW in all against the 4 mW limit. The model rows come from the model bench's block runs with the comparator's mismatch and its .noise estimate (doc/notes/model.rst), and the agreement row compares the model at the transistor search's own trim codes with a 1 mV ramp at tt. The flow rows come from the kit's stock OpenROAD flow on the reworked logic, whose power the flow estimates at 2.10 mW after calibration (doc/notes/flow.rst, logic note).
 
 The drawn cmp_t140 now meets the decision-time row at every corner (0.7965 ns at ss_cold), after its outputs and DP and DN were rewired (comparator note, fourth attempt). The trim rows still miss at ss_cold, where the drawn DP and DN wiring leaves a step of 2.375 mV (design review W4), and the thresholds after a 0 and after a 1 still lie 4.8 mV apart at ss_cold. The ramp prints every transition level, and the levels of this run lie within 4.25 mV of nominal at every corner. The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
