@@ -3,6 +3,18 @@
 
 .include benches/cmp_fixture_t140.spice
 
+* clock from 50 ohm, rising at 0.4 and 2.4 ns
+VCLK clksrc 0 pulse(0 {vdd} 0.4n 50p 50p 0.95n 2n)
+RCLK clksrc clk 50
+XCWCLK clk 0 cparasitic c=20f
+
+* every copy on copy a's trim code
+VTB0 trimb0 trim0 0
+VTB1 trimb1 trim1 0
+VTB2 trimb2 trim2 0
+VTB3 trimb3 trim3 0
+VTB4 trimb4 trim4 0
+
 VFPC fpc 0 pwl(0 0.6 1.9n 0.6 1.95n 0.8)
 VFNC fnc 0 pwl(0 1.0 1.9n 1.0 1.95n 0.8)
 VFPD fpd 0 pwl(0 1.0 1.9n 1.0 1.95n 0.8)

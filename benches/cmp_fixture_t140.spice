@@ -1,8 +1,8 @@
-* Comparator fixture, cmp_t140 part: copies a (forced 0) and b (forced 1) with the bias, clock and codes
+* Comparator fixture, cmp_t140 part: copies a (forced 0) and b (forced 1) with the bias and codes
 * Each copy has its own 200 ohm sources, so the searches share one transient.
 * A forcing conversion at 0.4 ns sets the prior, the test conversion is at 2.4 ns,
 * and DEC is read at 4.35 ns, just before the logic would sample it.
-* The including deck adds tails on VBN up to fifteen.
+* The including deck adds the clock on clk, and tails on VBN up to fifteen.
 
 * supplies
 VDD vdd 0 {vdd}
@@ -25,12 +25,8 @@ XL9 clk vbn vdd 0 tail_load
 XL10 clk vbn vdd 0 tail_load
 XL11 clk vbn vdd 0 tail_load
 
-* clock from 50 ohm, rising at 0.4 and 2.4 ns
-VCLK clksrc 0 pulse(0 {vdd} 0.4n 50p 50p 0.95n 2n)
-RCLK clksrc clk 50
-XCWCLK clk 0 cparasitic c=20f
-
-* trim code and mode
+* trim code of copy a, and the mode
+* Copy b's code (trimb0 to trimb4) is set by the including deck.
 VT0 trim0 0 0
 VT1 trim1 0 0
 VT2 trim2 0 0
@@ -60,7 +56,7 @@ RCNB snb calnb 200
 
 * comparators, DEC loaded with a logic input pin and its wire
 XA inpa inna calpa calna calen clk vbn trim0 trim1 trim2 trim3 trim4 deca vdda 0 cmp_t140
-XB inpb innb calpb calnb calen clk vbn trim0 trim1 trim2 trim3 trim4 decb vdd 0 cmp_t140
+XB inpb innb calpb calnb calen clk vbn trimb0 trimb1 trimb2 trimb3 trimb4 decb vdd 0 cmp_t140
 XPA pina deca vdd 0 sg13g2_buf_1
 XPB pinb decb vdd 0 sg13g2_buf_1
 XCWA deca 0 cparasitic c=8f

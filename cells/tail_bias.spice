@@ -3,8 +3,10 @@
 .subckt tail_bias IBIAS VBN VDD VSS
 *.PININFO IBIAS:I VBN:O VDD:B VSS:B
 
-* unit diode, matches one finger of the comparator tails (w=1u l=0.5u)
-XM1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* diode, a tenth narrower than one finger of the comparator tails (w=1u l=0.5u)
+* Each tail unit then carries about 11 uA, 350 uA a comparator, because at
+* 320 uA the drawn cmp_t140 missed 0.8 ns at ss_cold on the real CLKA edge.
+XM1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.9u l=0.5u ng=1
 XW1 IBIAS VSS cparasitic c=5f
 
 * about 1 kohm, so the tail kick stays off the IBIAS pin

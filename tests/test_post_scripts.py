@@ -263,3 +263,57 @@ def test_ramp_schedule_spans_every_window():
         assert inside[0] - low < stimulus.RAMP_STEP_MV and high - inside[-1] < stimulus.RAMP_STEP_MV
     for mv in stimulus.ramp_schedule():
         stimulus.dac_code(mv)
+
+
+# decision time
+
+def edge_record(delay_a, delay_b, decision):
+    """Two clock edges; each copy's outputs split the given delays after them and DEC ends at decision."""
+    time = np.arange(0, 4.35e-9, 2e-12)
+    clk = clock(time, 0.4e-9)
+    waves = {"clk": clk}
+    for copy, delay in (("a", delay_a), ("b", delay_b)):
+        split = np.zeros_like(time)
+        for edge in (0.4e-9 + 25e-12, 2.4e-9 + 25e-12):
+            split += np.clip((time - edge - delay) / 20e-12 + 0.5, 0, 1) * (time < edge + 1e-9)
+        waves[f"outp_{copy}"] = VDD * (1 - split) if decision else np.full_like(time, VDD)
+        waves[f"outn_{copy}"] = np.full_like(time, VDD) if decision else VDD * (1 - split)
+        waves[f"dec_{copy}"] = np.full_like(time, VDD * decision)
+    return time, waves
+
+
+def write_edges(folder, code, delays):
+    names = ["clk", "outp_a", "outn_a", "outp_b", "outn_b", "dec_a", "dec_b"]
+    for sign, decision in (("1", 1), ("-1", 0)):
+        time, waves = edge_record(*delays[sign], decision)
+        columns = []
+        for name in names:
+            columns += [time, waves[name]]
+        np.savetxt(folder / f"edge_c{code}_{sign}.txt", np.column_stack(columns), fmt="%.9e")
+
+
+@pytest.mark.parametrize("slow_code", [16, 19])
+def test_decision_post_takes_the_slowest_code_and_copy(tmp_path, slow_code):
+    fast = {"1": (0.50e-9, 0.52e-9), "-1": (0.51e-9, 0.53e-9)}
+    slow = {"1": (0.50e-9, 0.61e-9), "-1": (0.64e-9, 0.55e-9)}
+    for code in (16, 19):
+        write_edges(tmp_path, code, slow if code == slow_code else fast)
+    done, figures = run_post("decision_post.py", tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["decision_ns"] == pytest.approx(0.64, abs=0.003)
+    other = 19 if slow_code == 16 else 16
+    assert figures[f"decision_code{other}_ns"] == pytest.approx(0.53, abs=0.003)
+
+
+def test_decision_post_without_code_16_prints_nothing(tmp_path):
+    write_edges(tmp_path, 18, {"1": (0.5e-9, 0.5e-9), "-1": (0.5e-9, 0.5e-9)})
+    done, figures = run_post("decision_post.py", tmp_path)
+    assert done.returncode == 1 and "code 16" in done.stdout and not figures
+
+
+def test_decision_post_with_one_sign_missing_prints_nothing(tmp_path):
+    write_edges(tmp_path, 16, {"1": (0.5e-9, 0.5e-9), "-1": (0.5e-9, 0.5e-9)})
+    write_edges(tmp_path, 18, {"1": (0.5e-9, 0.5e-9), "-1": (0.5e-9, 0.5e-9)})
+    (tmp_path / "edge_c18_-1.txt").unlink()
+    done, figures = run_post("decision_post.py", tmp_path)
+    assert done.returncode == 1 and not figures
