@@ -25,7 +25,7 @@ XMCNN CALN CALENA GN VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMCNP CALN CALENB GN VDD sg13_lv_pmos w=4u l=0.13u ng=4
 
 * biased tail
-XMTB TAILB VBN VSS VSS sg13_lv_nmos w={tail*1u} l=0.5u ng={tail} $ units of the 10 uA tail_bias device, 32 for 0.7 ns at ss_cold on the schematic
+XMTB TAILB VBN VSS VSS sg13_lv_nmos w={tail*1u} l=0.5u ng={tail} $ units of about 11 uA from tail_bias, 32 for 0.7 ns at ss_cold on the schematic
 XMTS TAIL CLK TAILB VSS sg13_lv_nmos w=8u l=0.13u ng=8 $ wide, so the bias device stays out of triode at ss_cold
 
 * cascode isolation

@@ -1,4 +1,4 @@
-* tail_bias: 10 uA unit mirror with a large VBN decoupling capacitor
+* tail_bias: mirror of the 10 uA bias with a large VBN decoupling capacitor
 
 .subckt tail_bias IBIAS VBN VDD VSS
 *.PININFO IBIAS:I VBN:O VDD:B VSS:B

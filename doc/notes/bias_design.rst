@@ -1,8 +1,12 @@
 Tail bias
 =========
 
-The 10 uA from IBIAS flows into a diode-connected unit device (w=1u, l=0.5u),
-which is one finger of the comparator tails. VBN is taken from the diode through
+The 10 uA from IBIAS flows into a diode-connected device of w=0.9u, l=0.5u, a
+tenth narrower than one finger of the comparator tails (w=1u, l=0.5u). Each
+tail finger therefore carries about 11 uA, and a 32-unit tail about 350 uA.
+The diode was a full unit until the decision bench moved onto the real CLKA
+edge, where the drawn cmp_t140 took 0.805 ns at ss_cold (comparator note,
+Design failures met). VBN is taken from the diode through
 about 1 kohm of rppd and is decoupled by a 5000 um2 NMOS gate capacitor
 (w=5000u, l=1u, 500 fingers) to VSS, about 55 pF.
 
@@ -22,7 +26,9 @@ Results
 
 From a development configuration with the same cells and options as the
 project's, schematic (``signoff sim signoff/albrix.toml bias --corner CORNER``
-in the project).
+in the project), with the first cut's unit diode. The narrower diode raises VBN
+by 11 mV at ss_cold (0.540 V against 0.529 V) and leaves the excursion at
+0.91 mV (0.94 mV before), from the same command on commit a8e7290 and its parent.
 vbn_dip_mv is the largest excursion of VBN in either direction during the
 evaluation half period, as a magnitude.
 

@@ -119,7 +119,7 @@ No search left its predicted window. Each of the 132 thresholds lies within 0.06
 Block benches and the drawn cell
 --------------------------------
 
-The decision and kickback benches now share one deck with the drawn cell's configuration (benches/cmp_edge.sp). It holds the two cmp_t140 copies and two more stand-in tails in place of the two cmp_t000 copies that were searched there without being reported. At tt a run took 84 s instead of 105 s (``signoff sim signoff/albrix.toml decision kickback --corner tt -j 2`` on e117828 against ``decision`` alone on a947db5 with the cell edits of e117828, both with other jobs on the machine), with the same decision time (0.6069 against 0.6067 ns) and kickback (2.396 against 2.387 mV). ``make signoff`` also starts the drawn cell's configuration on two cores beside the converter's, whose planted fault runs one sine simulation on one core for about nine minutes at the end. A first try listed tail_bias as an undrawn cell of the drawn cell's configuration. signoff then judged its decision row as a schematic result with an item for the missing layout, which the pending row did not cover, and the clean-clone CI run of cb45594 ended that configuration with SIGNOFF FAIL, so the run was stopped. tail_bias now comes in through the configuration's [spice] include, as the deck's own include did before. The clean-clone CI run of 5a4582e (``bash .ci/run`` with an empty HOME) took 78 minutes and 544 CPU minutes. The converter's spec group took 4236 s, with the 80 residual runs at 270 CPU minutes, the four ramps at 122, the model bench at about 11 minutes a corner and the flow bench once. Its planted fault took 440 s, and the drawn cell's configuration ran beside it and was done by then. The decision and kickback runs took 81 to 96 s each, against 128 to 149 s in the run of f43939d.
+The decision bench (benches/cmp_edge.sp, shared with the drawn cell's configuration) and the kickback bench (benches/cmp_kick.sp) have a deck each. Both drive CLK from clock_buffer and first run the logic's trim search, five transients. The decision bench then finds the threshold and decides 2 mV either side of it at code 16 and at each searched code, up to three codes of 14 transients, which took 5 min 55 s at ss_cold alone on the machine (``signoff sim signoff/cmp_t140.toml decision --corner ss_cold`` on a8e7290), against 1 min 45 s for the former deck at code 16 on the ideal clock. ``make signoff`` also starts the drawn cell's configuration on two cores beside the converter's, whose planted fault runs one sine simulation on one core for about nine minutes at the end. A first try listed tail_bias as an undrawn cell of the drawn cell's configuration. signoff then judged its decision row as a schematic result with an item for the missing layout, which the pending row did not cover, and the clean-clone CI run of cb45594 ended that configuration with SIGNOFF FAIL, so the run was stopped. tail_bias now comes in through the configuration's [spice] include, as the deck's own include did before. The clean-clone CI run of 5a4582e (``bash .ci/run`` with an empty HOME) took 78 minutes and 544 CPU minutes. The converter's spec group took 4236 s, with the 80 residual runs at 270 CPU minutes, the four ramps at 122, the model bench at about 11 minutes a corner and the flow bench once. Its planted fault took 440 s, and the drawn cell's configuration ran beside it and was done by then. The decision and kickback runs took 81 to 96 s each, against 128 to 149 s in the run of f43939d.
 
 Open
 ----

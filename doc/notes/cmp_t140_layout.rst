@@ -72,6 +72,8 @@ The ground part on DP and DN comes largely from the trim array, which no placeme
 Decision time on the extracted cell
 -----------------------------------
 
+The decision bench now drives CLK from clock_buffer and times code 16 and the codes of its own trim search, with tails of about 11 uA a unit. On the cell of 295fac1 it gives 0.7874 ns at ss_cold, 0.7288 ns at ss_hot, 0.5527 ns at tt and 0.4398 ns at ff_cold (comparator note, Decision time of 0.805 ns at ss_cold on the converter's CLKA). The figures of this section were taken on the earlier bench, with an ideal clock at code 16 and 10 uA a unit.
+
 ``signoff run signoff/cmp_t140.toml -j 2`` on commit 295fac1 passes DRC, LVS, extraction, the decision row at all four corners and its planted fault. It still reports a failure, because the pending row cmp_t140:spec:decision_time now covers nothing that fails. The figures, with those of 66fbcc9 before this round:
 
 ==========  ===========  ===========  ============================  ============================

@@ -12,8 +12,8 @@ Topology
 
 The input pair drains (DP, DN) connect to the latch nodes (XP, XN) through
 NMOS cascodes whose gates sit on VDD. The tail is a bias device of ``tail``
-units (1 um / 0.5 um each, mirrored from tail_bias at 10 uA a unit) under a
-clocked switch. Every cell uses 32 units, about 320 uA while the nodes
+units (1 um / 0.5 um each, mirrored from tail_bias at about 11 uA a unit) under a
+clocked switch. Every cell uses 32 units, about 350 uA while the nodes
 discharge, and an 8 um switch so that the bias device keeps its headroom at
 ss_cold. CLK low resets OUTP, OUTN, XP, XN, DP and DN to VDD.
 
@@ -430,6 +430,59 @@ Decision time of 0.94 ns at ss_cold on the drawn cell (met by the fourth attempt
     decision row gave the same four figures (``signoff sim
     signoff/albrix.toml decision --corner ss_cold,ss_hot,tt,ff_cold -j 2``
     on main after the merge of 295fac1).
+
+Decision time of 0.805 ns at ss_cold on the converter's CLKA (mended)
+    The decision bench used to drive CLK from an ideal 50 ps ramp through
+    50 ohm and timed code 16 only. In the converter CLK is CLKA from
+    clock_buffer, whose last stage drives fifteen CLK pins and 60 fF of
+    wire with an edge of about 54 ps (20 to 80 %) at ss_cold, so the tail
+    switch is fully on later after the half-supply crossing. The time also
+    grows by about 1 ps a trim code above 16. The bench now takes CLK from
+    clock_buffer with that load and times code 16 and each code of its own
+    trim search (the logic's search on the 140 mV tap difference with CALEN
+    high, once after a 0 and once after a 1). On the drawn cell it gave
+    0.8002 ns at code 16, 0.8017 ns at code 18 and 0.8047 ns at code 20
+    at ss_cold (``signoff sim signoff/cmp_t140.toml decision --corner
+    ss_cold`` on a8e7290 with the old tail_bias).
+
+    Variants at code 20 on the same deck, run by hand at ss_cold:
+
+    ===========================================  ==========
+    Variant                                      Time (ns)
+    ===========================================  ==========
+    as built                                     0.8047
+    CLK from an ideal ramp through 50 ohm        0.8006
+    clock_buffer last stage 1.5 times wider      0.8000
+    last two stages 1.4 and 2 times wider        0.8023
+    IBIAS 11 uA                                  0.7886
+    IBIAS 12 uA                                  0.7788
+    ===========================================  ==========
+
+    A faster CLKA edge is worth at most 4 to 5 ps, which leaves no margin at
+    the higher codes, while the tail current sets the integration. The
+    tail_bias diode is now a tenth narrower than a tail unit, so every tail
+    carries about 11 uA a unit. The same command on a8e7290 gives 0.7874 ns
+    at ss_cold (codes 18 and 19), 0.7288 ns at ss_hot, 0.5527 ns at tt and
+    0.4398 ns at ff_cold, and ``signoff sim benches/crossings.toml decision``
+    gives 0.7864 ns at ss_cold_bcs, 0.6721 ns at ss_cold_high, 0.4765 ns at
+    ff_hot_low and 0.4394 ns at ff_cold_wcs. The comparator bench at tt
+    (``signoff sim signoff/albrix.toml comparator --corner tt``) gives the
+    same 197 fJ a conversion as before and a code-16 threshold 2.3 mV
+    higher (163.2 mV after a 0), and the larger overdrive raises the trim
+    step a little (average 3.92 mV against 3.88 mV). The trim bench on the
+    extracted cell (``signoff sim signoff/albrix.toml trim --corner
+    ss_cold``, and ss_hot) gives a smallest step of 2.3125 mV at ss_cold
+    against 2.375 mV in the CI run of 5a7394e, one step of the bench's
+    resolution, ranges of 40.8 and 36.8 mV (40.4 and 36.8 mV before), and
+    at ss_hot a smallest step of 3.0625 mV and ranges of 51.8 and 47.4 mV.
+    The residual bench at ss_cold over its 40 samples (``signoff sim
+    signoff/albrix.toml residual --corner ss_cold --samples 40 -j 4`` on
+    a8e7290) gave a figure in 38 samples, against 32 in the CI run of
+    5a7394e, a worst residual of 5.125 mV (5.375 mV before, two samples
+    above 5 mV against one) and a signed mean of -1.32 mV (-1.23 mV
+    before). The model bench at ss_cold puts cmp_t140's calibration offset
+    at -1.625 mV against -1.125 mV before, on its 0.25 mV grid, and its DNL
+    at 0.338 LSB against 0.228 LSB.
 
 Quick testbench search pinned at ff_hot_low
     The code 31 threshold of cmp_t140 reached 260 mV, above its 248 mV
