@@ -126,7 +126,9 @@ drains, and when DP and DN fall or rise together the gate difference does not
 move. XLD (gate on VSS, drain and source on DP) is XXP less XXN, so DP and DN
 still carry equal loads. XMD (source and drain on TAIL) takes the channel
 charge that the wide side draws from its gate at the evaluation edge, and is
-left out where it would fall below the 0.15 um minimum width.
+left out where it would fall below the 0.15 um minimum width. In cmp_t140 it
+is 0.8 um, about three times what the width difference asks for, to hold the
+kickback at the bottom of the full scale (see Design failures met).
 
 ========  ========  ========  ========  ========  ========  =
 
@@ -435,6 +437,85 @@ Quick testbench search pinned at ff_hot_low
     The code 31 threshold of cmp_t140 reached 260 mV, above its 248 mV
     window. The window now starts at 140 mV, a whole number of resolutions
     higher, so the other searches land on the same grid.
+
+Kickback above 4 mV at the bottom of the full scale
+    The kickback testbench (benches/cmp_kick.sp, extracted cmp_t140 on CLKA)
+    gave 4.05 mV at ff_cold, 3.82 mV at tt and 4.69 mV at the ff_hot_low
+    crossing at -160 mV, against about 2 mV near the threshold and at
+    +160 mV. At the bottom GN is 160 mV above GP. When TAIL falls at the
+    evaluation edge, and again when DP, DN and TAIL rise at reset, the
+    higher gate's channel takes or returns most of the charge, so the wide
+    XMN (with XXN) outweighs XMP, XMD and XXP there. The difference grows
+    with the distance from the input at which the two sides balance, which
+    sat near +140 mV, so the bottom of the scale is the worst case.
+
+    Near the threshold most of the kick did not come from the pair at all.
+    The CLK track in channel E runs beside the GN track, and the extracted
+    cell couples CLK to GN by 0.85 fF and to GP by 0.37 fF. Each clock edge
+    therefore kicks the gates apart by about 1.6 mV (evaluation) and 2.4 mV
+    (reset) at ff_cold, whatever the input. At the bottom of the scale this
+    coupling happens to work against the pair's kick.
+
+    XMD went from 0.27 um to 0.8 um (two 0.4 um fingers), which moves the
+    balance point of the evaluation edge toward the middle of the full
+    scale. The kickback testbench on the drawn cell, before (9f2ebeb) and
+    after (0864da0), with ``signoff sim signoff/albrix.toml kickback --corner
+    CORNER`` and ``signoff sim benches/crossings.toml kickback --corner
+    ff_hot_low``:
+
+    ==========  ================  ===============  ==========  =========  =============  ============
+    Corner      Threshold before  Threshold after  Top before  Top after  Bottom before  Bottom after
+    ==========  ================  ===============  ==========  =========  =============  ============
+    tt          2.07              2.39             2.16        2.64       3.82           3.00
+    ss_cold     2.13              2.42             2.20        2.50       3.22           2.78
+    ss_hot      1.67              1.86             1.65        2.07       2.98           2.42
+    ff_cold     2.38              2.75             2.34        3.05       4.05           3.04
+    ff_hot_low  1.84              2.35             1.86        2.64       4.69           3.41
+    ==========  ================  ===============  ==========  =========  =============  ============
+
+    All figures are in mV. Top and bottom are +160 and -160 mV.
+
+    The price is a larger kick near the threshold. Its evaluation-edge part,
+    which is what shifts the search on the ladder taps against conversion
+    through 200 ohm, went from -1.15 to -2.16 mV at ss_cold and from -0.84
+    to -1.81 mV at ss_hot (copy a at 140 mV, codes 18 and 8, scratch decks
+    built from the bench's own runs). The residual testbench has not been
+    run on this cell. The decision time of the extracted cell at ss_cold went
+    from 0.7874 to 0.7911 ns (``signoff run signoff/cmp_t140.toml -j 2``).
+
+    The attempts below were scratch edits of the extracted netlist in the
+    kickback testbench's own deck, with the search replaced by a fixed code
+    (11 at ff_cold, 10 at tt, 5 at ff_hot_low) and copy a alone. The figure
+    is the largest kick over the threshold, top and bottom cases.
+
+    ======================================================  =======  ====  ==========
+    Attempt                                                 ff_cold  tt    ff_hot_low
+    ======================================================  =======  ====  ==========
+    As drawn (9f2ebeb)                                      4.04     3.81
+    CLK track in channel E split in two, drawn              5.88     5.08
+    NMOS, gate on TAIL, source and drain on GP, 1 um        3.43     2.85
+    CLK split, that NMOS 1.3 um, GP capacitor 0.6 um on DN  3.50
+    XMD 0.67 um                                             3.29     3.23  3.79
+    XMD 0.77 um                                             3.11     3.10  3.58
+    XMD 0.87 um                                             3.74     2.96
+    ======================================================  =======  ====  ==========
+
+    With the CLK track split, CLK couples to GN by 0.19 fF and to GP by
+    0.22 fF. The GP capacitor on DN came with a VSS-gate load of the same
+    size on DP, so that DP and DN keep equal loads.
+
+    Splitting the CLK track removes the clock's part near the threshold
+    (down to about 1.2 mV at ff_cold) but also the part that offset the
+    pair at the bottom, which then reached 5.9 mV, so it was not kept. The
+    TAIL-gated device couples GP to TAIL without a channel, so it shifts
+    the balance equally at every input and costs less near the threshold
+    than XMD does for the same gain at the bottom, but its gate needs TAIL
+    in channel E, where there is no TAIL track. A GP capacitor on the drains
+    mends the reset edge at the bottom and costs more near the threshold,
+    where GP is the higher gate and its channel holds more charge. Every
+    channel on either gate adds to how fast the kick grows away from the
+    balance point, and none of the variants with devices on GP alone brought
+    the threshold, top and bottom cases together much below 3 mV at ff_cold.
 
 Testbench pitfalls
     Vectors created in an ngspice control loop after a transient live in
