@@ -482,6 +482,12 @@ Kickback above 4 mV at the bottom of the full scale
     built from the bench's own runs). The residual testbench has not been
     run on this cell. The decision time of the extracted cell at ss_cold went
     from 0.7874 to 0.7911 ns (``signoff run signoff/cmp_t140.toml -j 2``).
+    The trim testbench at ss_cold (``signoff sim signoff/albrix.toml trim
+    --corner ss_cold``) gave a smallest step of 2.3125 mV (2.375 mV before)
+    and ranges of 40.8 mV down and 36.7 mV up (40.4 and 36.8 mV before), and
+    thresholds at code 16 of 136.51 mV after a 0 and 131.85 mV after a 1
+    (134.48 and 129.69 mV before). The quick testbench at tt gives a prior
+    spread of 1.0 mV and a decision time of 0.557 ns.
 
     The attempts below were scratch edits of the extracted netlist in the
     kickback testbench's own deck, with the search replaced by a fixed code
