@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. V1, V2 and W1 to W8 came from the review of the landing that met every built row on the schematic, when the plan was revised, and W7 and W8 came in with the reworked logic. X1 and X2 came from runs of the finished converter outside its benches' conditions. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
+The architecture was reviewed before any design work, and a second reading of the plan added two cases (S1 and S2). T1 was found in the whole-converter runs. V1, V2 and W1 to W8 came from the review of the landing that met every built row on the schematic, when the plan was revised, and W7 and W8 came in with the reworked logic. X1 to X3 came from runs of the finished converter outside its benches' conditions. Each row gives the failing case, how bad it is, what we changed and which run now covers it. "Pending" in the last column means the covering bench or part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The architecture was reviewed before any design work, and a second reading of th
      - blocks decision_time
      - Tails carry about 11 uA a unit.
      - decision bench on CLKA at the searched codes
+   * - X3
+     - At -160 mV the wide side's gate takes most channel charge, so cmp_t140 kicked 4.05 mV at ff_cold.
+     - blocks kickback
+     - XMD widened to 0.8 um.
+     - kickback bench at both scale ends
