@@ -12,12 +12,12 @@ ss_cold_bcs   ss       1.14 V  -20 C  bcs       slow devices, best-case passives
 ff_cold_wcs   ff       1.32 V  -20 C  wcs       fast devices, worst-case passives
 ============  =======  ======  =====  ========  =================================
 
-In the kit the passives corner scales the wire loads (cparasitic) by 0.9 (bcs) or 1.1 (wcs) and moves the rppd resistors. Every figure below is from the schematic netlists with estimated wire loads and no mismatch.
+In the kit the passives corner scales the wire loads (cparasitic) by 0.9 (bcs) or 1.1 (wcs) and moves the rppd resistors. Every figure below has no mismatch. The decision and kickback figures simulate cmp_t140 from its extracted layout, and the others are from the schematic netlists with estimated wire loads.
 
 What ran
 --------
 
-``make crossings CROSSING_JOBS=2`` ran at commit 8ebe26b, which holds the neutralised input pairs of 976cdd4. It ran the ladder, bias, clock, comparator, decision and kickback benches at every crossing, and trim at ss_cold_bcs, ff_hot_low and ff_cold_wcs. Two more runs were made with the make target's own command line (``signoff sim benches/crossings.toml BENCH --corner CROSSING``) at commit d80260b, whose cells, trim bench and decision bench are those of 8ebe26b:
+benches/crossings.toml now simulates cmp_t140 from its layout, as signoff/albrix.toml does. Only the decision and kickback benches have run that way so far, on the cells of a8e7290 and a5b5831 (section Comparator). The other tables come from the schematic runs below. ``make crossings CROSSING_JOBS=2`` ran at commit 8ebe26b, which holds the neutralised input pairs of 976cdd4. It ran the ladder, bias, clock, comparator, decision and kickback benches at every crossing, and trim at ss_cold_bcs, ff_hot_low and ff_cold_wcs. Two more runs were made with the make target's own command line (``signoff sim benches/crossings.toml BENCH --corner CROSSING``) at commit d80260b, whose cells, trim bench and decision bench are those of 8ebe26b:
 
 - the comparator bench at ff_hot_low again, because its code 31 search of cmp_t140 had been pinned at the top of its window (see Mended),
 - the trim bench at ss_cold_high, which the make target now includes, so trim has run at every crossing.
@@ -44,16 +44,19 @@ cmp_t140 at code 16, prior 0 (mV)               115.8         175.3       114.8 
 VBN excursion (mV)                 1 (target)   1.07          1.33        0.94         1.23         0.94       1.23
 =================================  ===========  ============  ==========  ===========  ===========  =========  =========
 
-The decision and kickback benches measure cmp_t140's threshold after each prior and then decide at 2 mV either side of it.
+The decision and kickback benches now simulate the extracted cmp_t140 on CLKA from clock_buffer, at the codes of their own trim search. The decision bench times 2 mV either side of the threshold after each prior, at code 16 and at each searched code. The kickback bench takes the kick 2 mV either side of the threshold and with the input held at +160 and -160 mV, the ends of the full scale. ``signoff sim benches/crossings.toml decision --corner CROSSING`` ran on a8e7290 (the 11 uA tail unit), and again at ss_cold_bcs on a5b5831 (XMD 0.8 um). ``signoff sim benches/crossings.toml kickback --corner CROSSING`` ran on a5b5831, and at ff_hot_low on 0864da0, whose cells are the same.
 
 =============================  ===========  ============  ==========  ===========  ===========
 Decision and kickback benches  Limit        ss_cold_high  ff_hot_low  ss_cold_bcs  ff_cold_wcs
 =============================  ===========  ============  ==========  ===========  ===========
-Decision time at 2 mV (ns)     at most 0.8  0.623         0.452       0.686        0.437
-Kickback, worse prior (mV)     at most 4    2.57          1.82        1.78         1.64
-Threshold, prior 0 (mV)                     115.8         175.3       114.8        145.0
-Threshold, prior 1 (mV)                     115.1         174.8       113.7        144.7
+Decision time at 2 mV (ns)     at most 0.8  0.672         0.477       0.789        0.439
+Searched codes                              17, 17        5, 5        18, 19       10, 11
+Kick near the threshold (mV)   at most 4    3.71          2.35        2.43         2.72
+Kick at +160 mV (mV)           at most 4    3.75          2.64        2.52         3.02
+Kick at -160 mV (mV)           at most 4    3.00          3.41        2.77         3.03
 =============================  ===========  ============  ==========  ===========  ===========
+
+The decision times at ss_cold_high, ff_hot_low and ff_cold_wcs are from a8e7290, before XMD was widened. At ss_cold_bcs the wider XMD took it from 0.786 to 0.789 ns, and at ss_cold by 4 ps as well, so the other three stay far inside the row.
 
 The quick bench carries no row. It is listed for its figures of both extreme cells, against the plan's targets. The ff_hot_low column is from the rerun at d80260b.
 
