@@ -35,8 +35,5 @@ XLD DP VSS DP VSS sg13_lv_nmos w=1.25u l=0.2u ng=2 $ XXP less XXN, so DP and DN 
 * The wide side's channel takes more charge from its gate at the evaluation
 * edge. XMD takes the difference from GP. It scales with the width difference
 * and is left out where it would fall below the minimum width.
-* In this cell it is wider than the width difference alone asks for, because
-* at the bottom of the full scale GN is the higher gate and the wide side's
-* charge is largest there (kickback on the extracted cell, comparator note).
-XMD TAIL GP TAIL VSS sg13_lv_nmos w=0.8u l=0.2u ng=2 $ centres the kick between the ends of the full scale
+XMD TAIL GP TAIL VSS sg13_lv_nmos w=0.27u l=0.2u ng=1
 .ends cmp_t140

@@ -14,7 +14,6 @@ import gdstk
 UNIT = (0.3, 0.25)           # trim varactor unit, XVP0 .. XVN4
 HALF_UNIT = (0.15, 0.25)     # XVPC, XVNC
 PAIR = (0.625, 0.2)          # XMP 2 fingers, XMN 6 fingers, 2 end dummies
-DUMMY_GATE = (0.4, 0.2)      # XMD, 2 fingers
 TRIM_FINGERS = {4: 4, 3: 2, 2: 1, 1: 1}   # varactor fingers per bit in each trim quadrant
 TRIM_STRIPS = {4: 2, 3: 2, 2: 2, 1: 1}
 DRIVER_N = {0: (0.2, 1), 1: (0.4, 1), 2: (0.4, 2), 3: (0.4, 4), 4: (0.4, 8)}   # finger w, fingers
@@ -448,9 +447,9 @@ def build():
     pr.stick(-width / 2 - pitch / 2, pair_columns, pair_gates, *PAIR)
     x = width / 2 + pitch / 2 + 0.4
     # XMD on the right with its image on the left
-    pr.stick(x - pitch, ["TAIL"] * 3, ["GP"] * 2, *DUMMY_GATE)
-    pr.stick(-x - width_of(["GP"] * 2, *DUMMY_GATE), ["VSS"] * 3, ["VSS"] * 2, *DUMMY_GATE)
-    x += width_of(["GP"] * 2, *DUMMY_GATE) + 0.4
+    pr.stick(x - pitch, ["TAIL", "TAIL"], ["GP"], 0.27, 0.2)
+    pr.stick(-x - width_of(["GP"], 0.27, 0.2), ["VSS", "VSS"], ["VSS"], 0.27, 0.2)
+    x += width_of(["GP"], 0.27, 0.2) + 0.4
     # the tail switch in 1 um fingers keeps the row low, so the DP and DN links to the cascodes are short
     pair_of(x, pr, ["TAILB", "TAIL", "TAILB", "TAIL", "TAILB"], ["CLK"] * 4, 1.0, LMIN)
     rows.append(pr)
