@@ -17,7 +17,7 @@ In the kit the passives corner scales the wire loads (cparasitic) by 0.9 (bcs) o
 What ran
 --------
 
-benches/crossings.toml now simulates cmp_t140 from its layout, as signoff/albrix.toml does. Only the decision and kickback benches have run that way so far, on the cells of a8e7290 and a5b5831 (section Comparator). The other tables come from the schematic runs below. ``make crossings CROSSING_JOBS=2`` ran at commit 8ebe26b, which holds the neutralised input pairs of 976cdd4. It ran the ladder, bias, clock, comparator, decision and kickback benches at every crossing, and trim at ss_cold_bcs, ff_hot_low and ff_cold_wcs. Two more runs were made with the make target's own command line (``signoff sim benches/crossings.toml BENCH --corner CROSSING``) at commit d80260b, whose cells, trim bench and decision bench are those of 8ebe26b:
+benches/crossings.toml now simulates cmp_t140 from its layout, as signoff/albrix.toml does. Only the decision and kickback benches have run that way so far, on the cells of a8e7290 (section Comparator). The other tables come from the schematic runs below. ``make crossings CROSSING_JOBS=2`` ran at commit 8ebe26b, which holds the neutralised input pairs of 976cdd4. It ran the ladder, bias, clock, comparator, decision and kickback benches at every crossing, and trim at ss_cold_bcs, ff_hot_low and ff_cold_wcs. Two more runs were made with the make target's own command line (``signoff sim benches/crossings.toml BENCH --corner CROSSING``) at commit d80260b, whose cells, trim bench and decision bench are those of 8ebe26b:
 
 - the comparator bench at ff_hot_low again, because its code 31 search of cmp_t140 had been pinned at the top of its window (see Mended),
 - the trim bench at ss_cold_high, which the make target now includes, so trim has run at every crossing.
@@ -44,19 +44,19 @@ cmp_t140 at code 16, prior 0 (mV)               115.8         175.3       114.8 
 VBN excursion (mV)                 1 (target)   1.07          1.33        0.94         1.23         0.94       1.23
 =================================  ===========  ============  ==========  ===========  ===========  =========  =========
 
-The decision and kickback benches now simulate the extracted cmp_t140 on CLKA from clock_buffer, at the codes of their own trim search. The decision bench times 2 mV either side of the threshold after each prior, at code 16 and at each searched code. The kickback bench takes the kick 2 mV either side of the threshold and with the input held at +160 and -160 mV, the ends of the full scale. ``signoff sim benches/crossings.toml decision --corner CROSSING`` ran on a8e7290 (the 11 uA tail unit), and again at ss_cold_bcs on a5b5831 (XMD 0.8 um). ``signoff sim benches/crossings.toml kickback --corner CROSSING`` ran on a5b5831, and at ff_hot_low on 0864da0, whose cells are the same.
+The decision and kickback benches now simulate the extracted cmp_t140 on CLKA from clock_buffer, at the codes of their own trim search. The decision bench times 2 mV either side of the threshold after each prior, at code 16 and at each searched code. The kickback bench takes the kick 2 mV either side of the threshold and with the input held at +160 and -160 mV, the ends of the full scale. Both ran as ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` on the cells of a8e7290 (the 11 uA tail unit), the decision bench on a8e7290 itself and the kickback bench on f06790f, whose cells are the same. Missed figures are in bold.
 
 =============================  ===========  ============  ==========  ===========  ===========
 Decision and kickback benches  Limit        ss_cold_high  ff_hot_low  ss_cold_bcs  ff_cold_wcs
 =============================  ===========  ============  ==========  ===========  ===========
-Decision time at 2 mV (ns)     at most 0.8  0.672         0.477       0.789        0.439
+Decision time at 2 mV (ns)     at most 0.8  0.672         0.477       0.786        0.439
 Searched codes                              17, 17        5, 5        18, 19       10, 11
-Kick near the threshold (mV)   at most 4    3.71          2.35        2.43         2.72
-Kick at +160 mV (mV)           at most 4    3.75          2.64        2.52         3.02
-Kick at -160 mV (mV)           at most 4    3.00          3.41        2.77         3.03
+Kick near the threshold (mV)   at most 4    3.25          1.84        2.15         2.36
+Kick at +160 mV (mV)           at most 4    3.28          1.86        2.22         2.32
+Kick at -160 mV (mV)           at most 4    3.40          **4.69**    3.21         **4.05**
 =============================  ===========  ============  ==========  ===========  ===========
 
-The decision times at ss_cold_high, ff_hot_low and ff_cold_wcs are from a8e7290, before XMD was widened. At ss_cold_bcs the wider XMD took it from 0.786 to 0.789 ns, and at ss_cold by 4 ps as well, so the other three stay far inside the row.
+The kick at the bottom of the full scale misses at ff_hot_low and ff_cold_wcs, as it does at ff_cold (4.05 mV). A wider XMD (0.8 um, commit 0864da0) brought ff_hot_low to 3.41 mV and the other crossings to 3.75 mV or less, but it was taken out because it moved the calibration residual (comparator note, Kickback above 4 mV at the bottom of the full scale).
 
 The quick bench carries no row. It is listed for its figures of both extreme cells, against the plan's targets. The ff_hot_low column is from the rerun at d80260b.
 
@@ -125,7 +125,7 @@ Supply power (mW)           0.590         0.413       0.396        0.612
 Misses
 ------
 
-Three locked rows are missed at the crossings, all on the trim step.
+Three locked rows are missed at the crossings on the trim step, in the table below, and the kickback row at ff_hot_low and ff_cold_wcs (section Comparator).
 
 =============  ===========  ===========  ===========  ============================
 Row            Limit        Figure (mV)  Crossing     Sign-off corners, same cells

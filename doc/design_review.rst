@@ -143,7 +143,7 @@ The architecture was reviewed before any design work, and a second reading of th
      - Tails carry about 11 uA a unit.
      - decision bench on CLKA at the searched codes
    * - X3
-     - At -160 mV the wide side's gate takes most channel charge, so cmp_t140 kicked 4.05 mV at ff_cold.
+     - At -160 mV the wide gate takes most channel charge: 4.05 mV kick at ff_cold.
      - blocks kickback
-     - XMD widened to 0.8 um.
-     - kickback bench at both scale ends
+     - Open. A wider XMD cured it but cost the residual mean 0.55 mV.
+     - kickback bench; pending row

@@ -43,7 +43,7 @@ Matching
 
 The input pair is one stick of sixteen fingers of 0.625 um by 0.2 um. From the left it holds a dummy, two XLD fingers, XMP, three XMN fingers, the three XXP fingers, three XMN fingers, XMP, the XXN finger and a dummy. XMP, XMN and XXP are symmetric about the cell's axis, and XXP shares its outer columns with XMN's drains. XLD and XXN sit inside the dummies on the XMP drain columns, so the dummies still share a DP column and match their schematic lines (XMDE1, XMDE2). XLD has one finger more than XXN, so the stick is placed half a finger pitch to the left, which keeps XMP, XMN and XXP centred on the cell's axis. The left dummy and XLD share one gate group, tied to the left end column on Metal1.
 
-The trim units form one common-centroid array in rows T1 and T2. Each half row holds one stick per bit (1, 1, 2, 4 and 8 fingers from the middle out); the lower left and upper right halves are the DP units and the other two halves the DN units, so every bit from 1 to 4 has its DP and DN units at the same centroid, and the DN bank is the DP bank mirrored about the vertical axis. Bit 0 has one unit a side, both in T1 either side of the axis, and the CALEN half units sit likewise in T2. All gates of a half row are joined by one poly bar, and DP and DN cross once in the middle (DP on Metal2, DN on Metal3). The two rows stand 1.5 um apart, because their poly bars face each other across channel M and at 1 um they coupled DP to DN by about 0.4 fF. The cascodes, the latch, the reset devices and the output inverters are placed as mirror images about the same axis. The right half holds the devices with their gates on OUTP (XMLNP, XMLPP, XBN1, XBP1) with OUTN's drains, XMKP and the resets of OUTN, XP and DP, and the left half their images. XMD has only a dummy image of itself on the left. Both are drawn as two fingers of 0.4 um, so the pair row stays as high as the pair's 0.625 um fingers.
+The trim units form one common-centroid array in rows T1 and T2. Each half row holds one stick per bit (1, 1, 2, 4 and 8 fingers from the middle out); the lower left and upper right halves are the DP units and the other two halves the DN units, so every bit from 1 to 4 has its DP and DN units at the same centroid, and the DN bank is the DP bank mirrored about the vertical axis. Bit 0 has one unit a side, both in T1 either side of the axis, and the CALEN half units sit likewise in T2. All gates of a half row are joined by one poly bar, and DP and DN cross once in the middle (DP on Metal2, DN on Metal3). The two rows stand 1.5 um apart, because their poly bars face each other across channel M and at 1 um they coupled DP to DN by about 0.4 fF. The cascodes, the latch, the reset devices and the output inverters are placed as mirror images about the same axis. The right half holds the devices with their gates on OUTP (XMLNP, XMLPP, XBN1, XBP1) with OUTN's drains, XMKP and the resets of OUTN, XP and DP, and the left half their images. XMD has only a dummy image of itself on the left.
 
 Extracted wiring
 ----------------
@@ -64,8 +64,6 @@ OUTN    9.4 fF    5.3 fF    4.2 fF    4.2 fF    2.6 fF    VSS 0.6, OPB 0.5, OUTP
 TAIL    9.1 fF    9.4 fF    9.0 fF    9.0 fF    10.3 fF   TAILB 5.7, VSS 2.4, DN 0.9, DP 0.6
 DEC     6.5 fF    6.1 fF    6.2 fF    6.2 fF    6.2 fF    DECB 1.6, TAILB 1.4, OPA 1.1, VSS 1.0
 ======  ========  ========  ========  ========  ========  ==================================
-
-With XMD drawn as two 0.4 um fingers (commit 0864da0) TAIL went from 10.3 to 10.6 fF and GP from 11.8 to 12.0 fF, and the other nets in the table did not change.
 
 Of the 8.3 fF on DP, about 4.4 fF sits in the trim array and its crossing, which no placement of the other devices changes (in a scratch Magic extraction of 3e7e644 with the crossing removed, the rest of DP kept 4.0 of its 8.4 fF). OUTP and OUTN couple mostly to ONB and OPB, the buffer outputs that move the same way, and to the supplies. TAIL gained 1.3 fF because the tail switch in 1 um fingers has twice as many TAIL and TAILB columns side by side, which the decision time hardly feels.
 

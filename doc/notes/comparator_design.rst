@@ -126,9 +126,7 @@ drains, and when DP and DN fall or rise together the gate difference does not
 move. XLD (gate on VSS, drain and source on DP) is XXP less XXN, so DP and DN
 still carry equal loads. XMD (source and drain on TAIL) takes the channel
 charge that the wide side draws from its gate at the evaluation edge, and is
-left out where it would fall below the 0.15 um minimum width. In cmp_t140 it
-is 0.8 um, about three times what the width difference asks for, to hold the
-kickback at the bottom of the full scale (see Design failures met).
+left out where it would fall below the 0.15 um minimum width.
 
 ========  ========  ========  ========  ========  ========  =
 
@@ -491,7 +489,7 @@ Quick testbench search pinned at ff_hot_low
     window. The window now starts at 140 mV, a whole number of resolutions
     higher, so the other searches land on the same grid.
 
-Kickback above 4 mV at the bottom of the full scale
+Kickback above 4 mV at the bottom of the full scale (open)
     The kickback testbench (benches/cmp_kick.sp, extracted cmp_t140 on CLKA)
     gave 4.05 mV at ff_cold, 3.82 mV at tt and 4.69 mV at the ff_hot_low
     crossing at -160 mV, against about 2 mV near the threshold and at
@@ -509,12 +507,12 @@ Kickback above 4 mV at the bottom of the full scale
     (reset) at ff_cold, whatever the input. At the bottom of the scale this
     coupling happens to work against the pair's kick.
 
-    XMD went from 0.27 um to 0.8 um (two 0.4 um fingers), which moves the
-    balance point of the evaluation edge toward the middle of the full
-    scale. The kickback testbench on the drawn cell, before (9f2ebeb) and
-    after (0864da0), with ``signoff sim signoff/albrix.toml kickback --corner
-    CORNER`` and ``signoff sim benches/crossings.toml kickback --corner
-    ff_hot_low``:
+    Widening XMD from 0.27 um to 0.8 um (two 0.4 um fingers, drawn in
+    0864da0) moves the balance point of the evaluation edge toward the
+    middle of the full scale. The kickback testbench on the drawn cell,
+    before (9f2ebeb) and after (0864da0), with ``signoff sim
+    signoff/albrix.toml kickback --corner CORNER`` and ``signoff sim
+    benches/crossings.toml kickback --corner ff_hot_low``:
 
     ==========  ================  ===============  ==========  =========  =============  ============
     Corner      Threshold before  Threshold after  Top before  Top after  Bottom before  Bottom after
@@ -532,8 +530,19 @@ Kickback above 4 mV at the bottom of the full scale
     which is what shifts the search on the ladder taps against conversion
     through 200 ohm, went from -1.15 to -2.16 mV at ss_cold and from -0.84
     to -1.81 mV at ss_hot (copy a at 140 mV, codes 18 and 8, scratch decks
-    built from the bench's own runs). The residual testbench has not been
-    run on this cell. The decision time of the extracted cell at ss_cold went
+    built from the bench's own runs). The clean-clone CI run of a5b5831
+    (``bash .ci/run``) showed what that costs the calibration. At ss_cold
+    the residual bench gave a figure in 30 of its 40 samples (38 without
+    the wider XMD, same tail current, ``signoff sim signoff/albrix.toml
+    residual --corner ss_cold --samples 40 -j 4`` on a8e7290), four of them
+    above 5 mV (two), and a signed mean of -1.90 mV (-1.32 mV). Over the 28
+    samples that gave a figure in both runs the mean moved by -0.55 mV, with
+    a standard error of 0.21 mV. At ss_hot the mean went from +0.07 mV in the
+    CI run of 5a7394e to -0.73 mV. The residual rows are listed misses
+    already, and a kickback fix that takes the calibration further from its
+    limits is not one we keep, so the wider XMD was taken out again and the
+    kickback row stands unmet at ff_cold with 4.05 mV, its best figure with
+    the residual as it was. The decision time of the extracted cell at ss_cold went
     from 0.7874 to 0.7911 ns (``signoff run signoff/cmp_t140.toml -j 2``).
     The trim testbench at ss_cold (``signoff sim signoff/albrix.toml trim
     --corner ss_cold``) gave a smallest step of 2.3125 mV (2.375 mV before)
@@ -575,6 +584,13 @@ Kickback above 4 mV at the bottom of the full scale
     channel on either gate adds to how fast the kick grows away from the
     balance point, and none of the variants with devices on GP alone brought
     the threshold, top and bottom cases together much below 3 mV at ff_cold.
+
+    Every variant above moves the evaluation-edge balance at the threshold,
+    and with it the calibration, because the search runs at the threshold.
+    A fix has to take charge off the bottom case without touching that
+    balance, for example a device whose channel forms only when GN is the
+    higher gate, or a TAIL node that does not swing so far. Neither has been
+    tried.
 
 Testbench pitfalls
     Vectors created in an ngspice control loop after a transient live in
