@@ -61,16 +61,19 @@ flow:
 flow-bench:
 	signoff sim signoff/albrix.toml flow --out build/signoff/flow
 
-# The drawn cell's configuration runs on two cores beside the converter's,
-# whose planted fault leaves most cores idle, and its output follows.
-# The run times are printed whether or not the runs passed.
+# The converter's configuration takes every core until its planted faults start
+# (signoff then makes build/signoff/albrix/faults), which leave most cores idle;
+# the drawn cell's configuration starts then, or when the converter's run ends,
+# and its output follows. The run times are printed whether or not the runs passed.
 signoff: rtl layout
-	mkdir -p build/logs; \
-	( signoff run signoff/cmp_t140.toml -j 2 > build/logs/signoff_cmp_t140.log 2>&1; \
-	  echo $$? > build/logs/signoff_cmp_t140.status ) & \
-	status=0; signoff run signoff/albrix.toml || status=$$?; \
+	mkdir -p build/logs; rm -rf build/signoff/albrix; \
+	signoff run signoff/albrix.toml & albrix=$$!; \
+	( while [ ! -d build/signoff/albrix/faults ] && kill -0 $$albrix 2>/dev/null; do sleep 10; done; \
+	  signoff run signoff/cmp_t140.toml -j 4 > build/logs/signoff_cmp_t140.log 2>&1; \
+	  echo $$? > build/logs/signoff_cmp_t140.status ) & cmp=$$!; \
+	status=0; wait $$albrix || status=$$?; \
 	$(PYTHON) benches/run_times.py build/signoff/albrix; \
-	wait; cat build/logs/signoff_cmp_t140.log; \
+	wait $$cmp; cat build/logs/signoff_cmp_t140.log; \
 	[ "$$(cat build/logs/signoff_cmp_t140.status)" = 0 ] || status=1; \
 	$(PYTHON) benches/run_times.py build/signoff/cmp_t140; exit $$status
 

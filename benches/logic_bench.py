@@ -25,10 +25,10 @@ RTL_MAKEFILE = ROOT / "rtl" / "rtl.mk"
 COMPARATORS = model.COMPARATORS
 CODES = 2 ** model.BITS
 
-# The ladder's tap pairs come within 0.05 mV of their difference 46 ns after
+# The ladder's tap pairs come within 0.05 mV of their difference 26.2 ns after
 # LADEN rises (ss_hot, ladder note). The stand-in comparators see no tap
 # difference before that, so a search that votes too early ends elsewhere.
-LADDER_SETTLE_NS = 46.0
+LADDER_SETTLE_NS = 26.2
 LADDER_SETTLE_CYCLES = math.ceil(LADDER_SETTLE_NS / stimulus.CYCLE_NS)
 
 # inputs in mV, converter frame

@@ -12,36 +12,37 @@ XE2P laden_t laden_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * end switches
 * The PMOS carries the ladder current at 0.72 to 0.88 V, where the NMOS is nearly
 * off at ss_cold. Its n-well is tied to the reference pin to remove the body
-* effect. At w=320u the two switches add about 30 ohm at ss_cold, about 0.1 %
-* of gain error on every tap pair against the 32 kohm ladder.
-XSTP top laden_b REFP REFP sg13_lv_pmos w=320u l=0.13u ng=32
-XSTN top laden_t REFP VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XSBP bottom laden_b REFN REFN sg13_lv_pmos w=320u l=0.13u ng=32
-XSBN bottom laden_t REFN VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* effect. At w=640u the two switches add about 15 ohm at ss_cold, about 0.1 %
+* of gain error on every tap pair against the 16 kohm ladder.
+XSTP top laden_b REFP REFP sg13_lv_pmos w=640u l=0.13u ng=64
+XSTN top laden_t REFP VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XSBP bottom laden_b REFN REFN sg13_lv_pmos w=640u l=0.13u ng=64
+XSBN bottom laden_t REFN VSS sg13_lv_nmos w=80u l=0.13u ng=16
 
-* segments, about 2 kohm each
-* 5 uA through the ladder keeps the 10 ohm reference source and the switches
-* small against the segments. w=2u keeps the rppd mismatch near 0.3 % a segment.
-XR1 bottom TAP_N7 VSS rppd w=2u l=15.2u
-XR2 TAP_N7 TAP_N6 VSS rppd w=2u l=15.2u
-XR3 TAP_N6 TAP_N5 VSS rppd w=2u l=15.2u
-XR4 TAP_N5 TAP_N4 VSS rppd w=2u l=15.2u
-XR5 TAP_N4 TAP_N3 VSS rppd w=2u l=15.2u
-XR6 TAP_N3 TAP_N2 VSS rppd w=2u l=15.2u
-XR7 TAP_N2 TAP_N1 VSS rppd w=2u l=15.2u
-XR8 TAP_N1 TAP_0 VSS rppd w=2u l=15.2u
-XR9 TAP_0 TAP_P1 VSS rppd w=2u l=15.2u
-XR10 TAP_P1 TAP_P2 VSS rppd w=2u l=15.2u
-XR11 TAP_P2 TAP_P3 VSS rppd w=2u l=15.2u
-XR12 TAP_P3 TAP_P4 VSS rppd w=2u l=15.2u
-XR13 TAP_P4 TAP_P5 VSS rppd w=2u l=15.2u
-XR14 TAP_P5 TAP_P6 VSS rppd w=2u l=15.2u
-XR15 TAP_P6 TAP_P7 VSS rppd w=2u l=15.2u
-XR16 TAP_P7 top VSS rppd w=2u l=15.2u
+* segments, about 1 kohm each
+* 10 uA through the ladder keeps the 10 ohm reference source and the switches
+* small against the segments, and lets the tap pairs settle within 16 cycles.
+* The area of w=2.8u l=10.6u keeps the rppd mismatch near 0.3 % a segment.
+XR1 bottom TAP_N7 VSS rppd w=2.8u l=10.6u
+XR2 TAP_N7 TAP_N6 VSS rppd w=2.8u l=10.6u
+XR3 TAP_N6 TAP_N5 VSS rppd w=2.8u l=10.6u
+XR4 TAP_N5 TAP_N4 VSS rppd w=2.8u l=10.6u
+XR5 TAP_N4 TAP_N3 VSS rppd w=2.8u l=10.6u
+XR6 TAP_N3 TAP_N2 VSS rppd w=2.8u l=10.6u
+XR7 TAP_N2 TAP_N1 VSS rppd w=2.8u l=10.6u
+XR8 TAP_N1 TAP_0 VSS rppd w=2.8u l=10.6u
+XR9 TAP_0 TAP_P1 VSS rppd w=2.8u l=10.6u
+XR10 TAP_P1 TAP_P2 VSS rppd w=2.8u l=10.6u
+XR11 TAP_P2 TAP_P3 VSS rppd w=2.8u l=10.6u
+XR12 TAP_P3 TAP_P4 VSS rppd w=2.8u l=10.6u
+XR13 TAP_P4 TAP_P5 VSS rppd w=2.8u l=10.6u
+XR14 TAP_P5 TAP_P6 VSS rppd w=2.8u l=10.6u
+XR15 TAP_P6 TAP_P7 VSS rppd w=2.8u l=10.6u
+XR16 TAP_P7 top VSS rppd w=2.8u l=10.6u
 
 * tap decoupling
 * About 210 fF a tap with its wire. The slowest mode of the line is then
-* R_total C_total / pi^2, about 10 ns.
+* R_total C_total / pi^2, about 5 ns.
 XC1 VSS TAP_N7 VSS VSS sg13_lv_nmos w=8u l=2u ng=4
 XW1 TAP_N7 VSS cparasitic c=20f
 XC2 VSS TAP_N6 VSS VSS sg13_lv_nmos w=8u l=2u ng=4

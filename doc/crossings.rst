@@ -80,17 +80,17 @@ cmp_t140 energy a conversion (fJ)  120           181           147         131  
 Calibration ladder
 ------------------
 
-The ladder has no row. Its tap error counts against the 0.5 mV ladder term of the residual budget, and the tap pairs must settle within the 26 cycles (52 ns) that the logic waits before its search.
+The ladder has no row. Its tap error counts against the 0.5 mV ladder term of the residual budget, and the tap pairs must settle within the 16 cycles (32 ns) that the logic waits before its search. The figures are those of the 16 kohm ladder (``signoff sim benches/crossings.toml ladder --corner CORNER``).
 
 ===========================  ======  ============  ==========  ===========  ===========
 Ladder bench                 Target  ss_cold_high  ff_hot_low  ss_cold_bcs  ff_cold_wcs
 ===========================  ======  ============  ==========  ===========  ===========
-Worst tap pair error (mV)    0.5     0.222         0.207       0.275        0.164
-Tap pairs settled (ns)       52      43.3          38.8        35.2         45.8
-Every tap settled (ns)               108.6         95.4        88.5         117.1
-Centre tap (V)                       0.80001       0.79974     0.80002      0.79986
-Reference current, on (uA)           4.58          5.53        5.57         4.60
-Reference current, off (nA)          2.67          3.62        0.85         3.21
+Worst tap pair error (mV)    0.5     0.300         0.292       0.369        0.238
+Tap pairs settled (ns)       32      24.0          21.5        21.0         24.6
+Every tap settled (ns)               56.8          49.9        47.8         60.4
+Centre tap (V)                       0.80002       0.79987     0.80003      0.79993
+Reference current, on (uA)           9.10          10.96       11.06        9.13
+Reference current, off (nA)          0.70          4.84        0.19         1.60
 ===========================  ======  ============  ==========  ===========  ===========
 
 Tail bias

@@ -38,7 +38,7 @@ VDD, VSS       supply     1.2 V and ground
 Key parameters
 --------------
 
-Every figure is a simulation. "Extracted" means the run simulated cmp_t140 (comparators 0 and 14) from its extracted layout and every other cell from its schematic, "model" that it comes from the Python model with parameters from block runs at the same corner, and "flow" that it is the kit's OpenROAD flow's estimate. The run is the clean-clone CI run of 5a7394e (``bash .ci/run``). Min and max are over the four corners of the specification (tt, ss_cold, ss_hot and ff_cold), and typical is tt.
+Every figure is a simulation. "Extracted" means the run simulated cmp_t140 (comparators 0 and 14) from its extracted layout and every other cell from its schematic, "model" that it comes from the Python model with parameters from block runs at the same corner, and "flow" that it is the kit's OpenROAD flow's estimate. The run is the clean-clone CI run of 1281e8b (``bash .ci/run``). Min and max are over the four corners of the specification (tt, ss_cold, ss_hot and ff_cold), and typical is tt.
 
 =========================================  ========  ========  ========  ======  =========  ==================================
 Parameter                                  Min       Typical   Max       Unit    Source     Note
@@ -47,24 +47,24 @@ Resolution                                           4                   bit
 Sample rate                                          500                 MS/s
 Output codes on a full-scale ramp          16        16        16                extracted
 Code reversals on a rising ramp            0         0         0                 extracted
-Transition error after calibration                   3.75      4.25      mV      extracted  limit 6 mV, 2 mV ramp grid
-ENOB, 238.28125 MHz, 128 samples                     4.03                bit     extracted  tt only
-ENOB at Nyquist                            3.89      3.95      3.95      bit     model      with mismatch, noise estimated
-DNL after calibration                                0.20      0.23      LSB     model      one mismatch draw a corner
-INL after calibration                                0.23      0.32      LSB     model      one mismatch draw a corner
-Model against transistor levels                      2.27                mV      both       limit 3 mV, tt only
+Transition error after calibration                   2.25      5.75      mV      extracted  limit 6 mV, 2 mV ramp grid
+ENOB, 238.28125 MHz, 128 samples                     3.98                bit     extracted  tt only
+ENOB at Nyquist                            3.86      3.96      3.97      bit     model      with mismatch, noise estimated
+DNL after calibration                                0.22      0.34      LSB     model      one mismatch draw a corner
+INL after calibration                                0.14      0.27      LSB     model      one mismatch draw a corner
+Model against transistor levels                      2.53                mV      both       limit 3 mV, tt only
 Analog supply power, ladder off                      1.71                mW      extracted  tt only
 Logic power after calibration                        2.10                mW      flow       typical Liberty, tone activity
-Decision time, 2 mV overdrive              0.46      0.57      0.80      ns      extracted  limit 0.8 ns
-Kickback at the input, 200 ohm source      1.96      2.35      2.35      mV      extracted
-Trim step                                  2.375     3.69      4.75      mV      extracted  limit 3 to 6 mV, missed at ss_cold
-Trim range below the mid code              40.4      60.6      68.6      mV      extracted  45 mV, missed at ss_cold
-Trim range above the mid code              36.8      56.9      64.4      mV      extracted  45 mV, missed at ss_cold
-DEC after the logic clock                  0.21                0.90      ns      extracted  window 0.1 to 1.0 ns
-Start-up calibration                                 63                  cycles  RTL        N_SETTLE 26
+Decision time, 2 mV overdrive              0.44      0.55      0.79      ns      extracted  limit 0.8 ns, on CLKA
+Kickback at the input, 200 ohm source      2.98      3.82      4.05      mV      extracted  limit 4 mV, missed at -160 mV
+Trim step                                  2.31      3.75      4.81      mV      extracted  limit 3 to 6 mV, missed at ss_cold
+Trim range below the mid code              40.8      61.7      70.6      mV      extracted  45 mV, missed at ss_cold
+Trim range above the mid code              36.8      57.6      66.2      mV      extracted  45 mV, missed at ss_cold
+DEC after the logic clock                  0.20                0.85      ns      extracted  window 0.1 to 1.0 ns
+Start-up calibration                                 53                  cycles  RTL        N_SETTLE 16
 =========================================  ========  ========  ========  ======  =========  ==================================
 
-The residual threshold error after the search is specified at the slow corners over 40 mismatch samples. In the same run 8 samples at ss_cold and 2 at ss_hot gave no figure, because a decision was still between logic levels before the next evaluation. The others reached 5.375 mV at ss_cold (one sample above the 5 mV limit) and 4.125 mV at ss_hot. Every limit that a figure above misses stands in signoff/pending with its cause.
+The residual threshold error after the search is specified at the slow corners over 40 mismatch samples. In the same run 2 samples at ss_cold and 1 at ss_hot gave no figure, because a decision was still between logic levels before the next evaluation. Rerun with reltol 1e-4 in place of the bench's 1e-3, the same three samples give 4.125, 4.625 and 3.375 mV (runs on copies of the run folders of the clean-clone CI run of 82fac4d, whose figures equal those of this table; CI time note, Solver settings, second round). The others reached 5.125 mV at ss_cold (two samples above the 5 mV limit) and 4.125 mV at ss_hot. The kickback row is the kickback bench's worst over its three inputs: 2 mV either side of the threshold and held at both ends of the full scale. It is largest with the input held at -160 mV, the bottom of the full scale, where it misses the 4 mV limit at ff_cold; near the threshold it stays at 2.4 mV or less. Every limit that a figure above misses stands in signoff/pending with its cause.
 
 Figures by corner
 -----------------
@@ -74,24 +74,25 @@ Same run as above.
 =====================================  ========  ========  ========  ========  ======
 Figure                                 tt        ss_cold   ss_hot    ff_cold   Unit
 =====================================  ========  ========  ========  ========  ======
-Transition error (ramp)                3.75      4.25      4.25      1.75      mV
-Earliest DEC after CLKD                0.229     0.256     0.267     0.214     ns
-Latest DEC after CLKD                  0.695     0.847     0.898     0.513     ns
-Decision time (cmp_t140 extracted)     0.569     0.797     0.736     0.457     ns
-Kickback                               2.35      2.12      1.96      2.35      mV
-Smallest trim step                     3.69      2.375     3.06      4.19      mV
-Largest trim step                      4.06      2.81      3.50      4.75      mV
-Model ENOB at Nyquist                  3.95      3.94      3.92      3.89      bit
-Model DNL                              0.20      0.23      0.16      0.23      LSB
-Model INL                              0.23      0.32      0.22      0.18      LSB
+Transition error (ramp)                2.25      5.75      2.25      2.25      mV
+Earliest DEC after CLKD                0.219     0.244     0.259     0.200     ns
+Latest DEC after CLKD                  0.650     0.855     0.831     0.504     ns
+Decision time (cmp_t140 extracted)     0.553     0.787     0.729     0.440     ns
+Kickback near the threshold            2.07      2.13      1.67      2.38      mV
+Kickback, worst (input at -160 mV)     3.82      3.22      2.98      4.05      mV
+Smallest trim step                     3.75      2.31      3.06      4.25      mV
+Largest trim step                      4.13      2.88      3.50      4.81      mV
+Model ENOB at Nyquist                  3.96      3.86      3.91      3.97      bit
+Model DNL                              0.22      0.34      0.24      0.17      LSB
+Model INL                              0.14      0.27      0.25      0.15      LSB
 Ladder gain error (model bench)        0.146     0.161     0.153     0.140     %
-Input network pole (model bench)       1768      1534      1667      1890      MHz
+Input network pole (model bench)       1769      1535      1668      1890      MHz
 =====================================  ========  ========  ========  ========  ======
 
 Plots
 -----
 
-The plots are drawn by ``doc/plots.py`` from the run folders of the same CI run (``python3 doc/plots.py build/signoff/albrix/spec "CI run of 5a7394e"``), and the layout picture by ``make layout-png``.
+The plots are drawn by ``doc/plots.py`` from the run folders of the clean-clone CI run of 2e7807e (``python3 doc/plots.py build/signoff/albrix/spec "CI run of 2e7807e"``), whose cells and benches are those of 1281e8b, and the layout picture by ``make layout-png``.
 
 .. image:: transitions.png
 
@@ -99,7 +100,7 @@ The ramp's transition levels at the four corners, less their nominal levels. The
 
 .. image:: model_linearity.png
 
-DNL and INL from the model at each corner. The line is the median and the band the range over 50 draws of the model's mismatch and decision noise. At ss_cold the range reaches -1.0 LSB of DNL near transition 2 and 1.0 LSB of INL at transition 2 in some draws, while the model rows judge one draw a corner. We have not yet looked into those draws. The short trim range at ss_cold is the first suspect.
+DNL and INL from the model at each corner. The line is the median and the band the range over 50 draws of the model's mismatch and decision noise. At ss_cold the range reaches about -0.9 LSB of DNL near transition 2 and 0.9 LSB of INL at transition 2 in some draws, while the model rows judge one draw a corner. We have not yet looked into those draws. The short trim range at ss_cold is the first suspect.
 
 .. image:: spectrum_tt.png
 
@@ -140,11 +141,11 @@ Block                       Area (um2)   Source
 ==========================  ===========  ====================================================
 cmp_t140 (two instances)    2 x 1,194    drawn, the LVS figure of its layout
 Other 13 comparators        13 x 1,194   estimated as the drawn cell's footprint
-Calibration ladder          2,500        estimated, three times its devices (820 um2)
+Calibration ladder          2,700        estimated, three times its devices (900 um2)
 Tail bias                   11,000       estimated, mainly the VBN decoupling gate (10,000 um2)
 Clock buffer                300          estimated from its 17 um2 of gate
 Logic                       26,761       core of the stock flow's placed and routed run
-Total                       58,500       sum of the above, rounded
+Total                       58,700       sum of the above, rounded
 ==========================  ===========  ====================================================
 
 Views
@@ -174,7 +175,7 @@ The calibration trims every comparator against the ladder once, after reset, and
 2. REFP and REFN have settled to within 0.1 mV of their final values (the ladder's error budget is 0.5 mV on the outermost tap pair, and a reference at 85% of its span would move the outer thresholds by about 21 mV without setting CAL_SAT),
 3. CLK is running at its final rate.
 
-RST_N clears the logic at once, and its release is taken through two flops on CLKD. Two edges after RST_N rises, the logic turns the ladder on, waits 26 cycles for the tap pairs to settle, searches bits 4 to 0 with a majority of three decisions each, turns the ladder off and gates the clock of the calibration registers. CAL_DONE rises four cycles after the search ends, so the first code seen with CAL_DONE high comes from the input. The whole sequence takes 63 clock cycles (about 126 ns at 500 MS/s). CAL_SAT high means the reference was missing or out of range, and the codes must not be used.
+RST_N clears the logic at once, and its release is taken through two flops on CLKD. Two edges after RST_N rises, the logic turns the ladder on, waits 16 cycles for the tap pairs to settle, searches bits 4 to 0 with a majority of three decisions each, turns the ladder off and gates the clock of the calibration registers. CAL_DONE rises four cycles after the search ends, so the first code seen with CAL_DONE high comes from the input. The whole sequence takes 53 clock cycles (about 106 ns at 500 MS/s). CAL_SAT high means the reference was missing or out of range, and the codes must not be used.
 
 Conversion
 ----------

@@ -3,7 +3,7 @@
 Results
 =======
 
-From the clean-clone CI run of 5a7394e (bash .ci/run), with cmp_t140 extracted.
+From the clean-clone CI run of 2e7807e.
 
 albrix
 ------
@@ -37,59 +37,59 @@ albrix
      - met
    * - ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s
      - at least 3.5
-     - 4.0299
+     - 3.9757
      - bit
      - tt
-     - 4.0299
-     - 4.0299
+     - 3.9757
+     - 3.9757
      - met
    * - Supply power at 500 MS/s with the ladder off
      - at most 4
-     - 1.712
+     - 1.7131
      - mW
      - tt
-     - 1.712
-     - 1.712
+     - 1.7131
+     - 1.7131
      - met
    * - Largest gap between model and transistor transition levels
      - at most 3
-     - 2.27
+     - 2.53
      - mV
      - tt
-     - 2.27
-     - 2.27
+     - 2.53
+     - 2.53
      - met
    * - Model ENOB at Nyquist after calibration
      - at least 3.75
-     - 3.8884
+     - 3.8629
      - bit
-     - ff_cold
-     - 3.8884
-     - 3.9471
+     - ss_cold
+     - 3.8629
+     - 3.9731
      - met (stretch)
    * - Smallest threshold step between adjacent trim codes
      - at least 3
-     - 2.375
+     - 2.3125
      - mV
      - ss_cold
-     - 2.375
-     - 4.1875
+     - 2.3125
+     - 4.25
      - missed
    * - Largest threshold step between adjacent trim codes
      - at most 6
-     - 4.75
+     - 4.8125
      - mV
      - ff_cold
-     - 2.8125
-     - 4.75
+     - 2.875
+     - 4.8125
      - met
    * - Threshold shift from the mid code to the lowest code
      - at least 45
-     - 40.438
+     - 40.812
      - mV
      - ss_cold
-     - 40.438
-     - 68.562
+     - 40.812
+     - 70.562
      - missed
    * - Threshold shift from the mid code to the highest code
      - at least 45
@@ -97,24 +97,24 @@ albrix
      - mV
      - ss_cold
      - 36.812
-     - 64.438
+     - 66.188
      - missed
    * - Clock edge to half-supply output split at 2 mV overdrive
      - at most 0.8
-     - 0.7965
+     - 0.7874
      - ns
      - ss_cold
-     - 0.4568
-     - 0.7965
+     - 0.4398
+     - 0.7874
      - met
    * - Differential kickback at the comparator input through 200 ohm
      - at most 4
-     - 2.3523
+     - 4.0495
      - mV
      - ff_cold
-     - 1.9621
-     - 2.3523
-     - met
+     - 2.9797
+     - 4.0495
+     - missed
    * - Worst residual threshold error after the search, either prior code
      - at most 5
      - 
@@ -189,43 +189,43 @@ albrix
      - met
    * - Largest distance of a ramp transition from its nominal level after calibration
      - at most 6
-     - 4.25
+     - 5.75
      - mV
      - ss_cold
-     - 1.75
-     - 4.25
+     - 2.25
+     - 5.75
      - met
    * - Earliest DEC change after the logic's clock, after full-scale steps
      - at least 0.1
-     - 0.2143
+     - 0.1995
      - ns
      - ff_cold
-     - 0.2143
-     - 0.2672
+     - 0.1995
+     - 0.2587
      - met
    * - Latest DEC change after the logic's clock, on the ramp
      - at most 1
-     - 0.8978
+     - 0.8547
      - ns
-     - ss_hot
-     - 0.513
-     - 0.8978
+     - ss_cold
+     - 0.5042
+     - 0.8547
      - met
    * - Model DNL after calibration, worst of codes 1 to 14
      - at most 0.5
-     - 0.228
+     - 0.338
      - LSB
      - ss_cold
-     - 0.157
-     - 0.228
+     - 0.167
+     - 0.338
      - met
    * - Model INL after calibration, against the nominal levels
      - at most 0.5
-     - 0.323
+     - 0.273
      - LSB
      - ss_cold
-     - 0.181
-     - 0.323
+     - 0.14
+     - 0.273
      - met
 
 cmp_t140
@@ -244,9 +244,9 @@ cmp_t140
      - Status
    * - Clock edge to half-supply output split at 2 mV overdrive, extracted layout
      - at most 0.8
-     - 0.7965
+     - 0.7874
      - ns
      - ss_cold
-     - 0.4568
-     - 0.7965
+     - 0.4398
+     - 0.7874
      - met

@@ -24,7 +24,7 @@ TOP_CODE = 2 ** BITS - 1
 EVALUATIONS = 6
 VOTED = (1, 2, 3)
 # evaluations at code 16 on the settled taps before bit 4, the logic's N_SETTLE
-SETTLE_EVALUATIONS = 26
+SETTLE_EVALUATIONS = 16
 
 SAMPLE_RATE_HZ = 500e6
 SINE_SAMPLES = 128

@@ -6,6 +6,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -262,7 +264,10 @@ def write_spiceinit(run_dir):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # written aside and renamed, so that an ngspice starting beside it never reads half a file
+    spare = run_dir / f".spiceinit.{threading.get_ident()}"
+    spare.write_text("\n".join(lines) + "\n")
+    os.replace(spare, run_dir / ".spiceinit")
 
 
 def partition(copies):
@@ -277,12 +282,18 @@ def partition(copies):
 
 
 def run_stage(name, copies, run_dir, timing=False, header=None):
+    """Each part's deck in an ngspice of its own, all at once; the parts share nothing but the run folder."""
     values, taps, delays, poles = [None] * len(copies), {}, {}, []
-    for number, part in enumerate(partition(copies)):
-        subset = [copies[k] for k in part]
+    parts = partition(copies)
+
+    def run_part(number):
+        subset = [copies[k] for k in parts[number]]
         halvings = max(c.halvings for c in subset)
-        part_values, part_taps, part_delays, part_poles = run_deck(f"{name}{number}", subset, halvings, run_dir, timing,
-                                                                   header)
+        return run_deck(f"{name}{number}", subset, halvings, run_dir, timing, header)
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        results = list(pool.map(run_part, range(len(parts))))
+    for part, (part_values, part_taps, part_delays, part_poles) in zip(parts, results):
         for local, k in enumerate(part):
             values[k] = part_values[local]
             if local in part_taps:
@@ -650,16 +661,20 @@ def measure_parameters(run_dir):
     coarse_list = coarse_copies()
     coarse, _, delays, _ = run_stage("coarse", coarse_list, run_dir, timing=True)
     fine_list = fine_copies(coarse, ladder_pairs(run_dir))
-    fine, taps, _, poles = run_stage("fine", fine_list, run_dir)
-    table = parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays)
-    table["input_pole_hz"] = poles[0]
-
-    # mismatch spread and noise
     header = run_dir / "header_mismatch.spice"
     header.write_text(mismatch_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
-    spread, _, _, _ = run_stage("mismatch", mismatch_copies(coarse[0::2]), run_dir, header=str(header))
+
+    # the fine stage, the mismatch spread and the noise need only the coarse thresholds, so they run side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        fine_run = pool.submit(run_stage, "fine", fine_list, run_dir)
+        spread_run = pool.submit(run_stage, "mismatch", mismatch_copies(coarse[0::2]), run_dir, header=str(header))
+        noise_run = pool.submit(noise_estimate, coarse[0::2], run_dir)
+        fine, taps, _, poles = fine_run.result()
+        spread, _, _, _ = spread_run.result()
+        windows, noise = noise_run.result()
+    table = parameters_from_runs(coarse, coarse_list, fine, fine_list, taps, delays)
+    table["input_pole_hz"] = poles[0]
     table["mismatch_sigma_mv"] = mismatch_sigma_mv(spread)
-    windows, noise = noise_estimate(coarse[0::2], run_dir)
     table["noise_sigma_mv"] = max(noise)
     table["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (run_dir / "model_parameters.json").write_text(json.dumps(table, indent=1) + "\n")

@@ -6,7 +6,7 @@
 // be wider than 32 bits. The outputs are split in four, declared from the
 // most significant end, so the deck lists one 83-bit vector MSB first.
 module albrix_cosim #(
-  parameter int N_SETTLE = 26
+  parameter int N_SETTLE = 16
 ) (
   input  wire logic [16:0] din,
   output logic [7:0]  status,

@@ -7,7 +7,7 @@
 // gated clock and owns the reset synchroniser, so that cal_en, ladder_en and
 // the first search step follow one release edge.
 module albrix_logic #(
-  parameter int N_SETTLE = 26
+  parameter int N_SETTLE = 16
 ) (
   input  wire logic        clk,
   input  wire logic        rst_n,

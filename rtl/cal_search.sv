@@ -10,10 +10,10 @@
 // conversion.
 module cal_search #(
   // The ladder taps start discharged. Each tap pair comes within 0.05 mV of
-  // its final difference 46 ns after the ladder is enabled at the slow
-  // corners, while the common mode takes 110 ns. Only the difference sets a
-  // trim, so the default wait is 26 cycles of 2 ns.
-  parameter int N_SETTLE = 26
+  // its final difference 26 ns after the ladder is enabled at the slow
+  // corners, while the common mode takes 58 ns. Only the difference sets a
+  // trim, so the default wait is 16 cycles of 2 ns.
+  parameter int N_SETTLE = 16
 ) (
   input  wire logic        clk,
   input  wire logic        rst_n,

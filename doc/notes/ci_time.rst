@@ -129,3 +129,75 @@ The sine run needs 390 ns (28 minutes of one core) for its 128 samples after a 1
 A larger print step does not help. The residual deck with ``tran 100p 400n`` in place of ``tran 20p 400n`` (two samples at ss_cold, ``signoff sim signoff/albrix.toml residual --corner ss_cold --samples 2 -j 2`` on 88e4979, scratch edit) took 214 s a run, as in the CI run of 5a4582e, because the solver's own step control sets the step near every clock edge. Sample 1 ended its search one code higher (13 against 12) and read 4.375 mV instead of 6.625 mV, so that sample's search sits on a decision within the solver's numerical error. Sample 2 gave the CI run's figures exactly. The deck keeps 20 ps.
 
 The clean-clone CI run of 5a7394e took 92 minutes and 625 CPU minutes, 14 minutes more than that of 5a4582e. The agreement bench (28 minutes of one core and about 9 of another at tt), the planted ladder fault (four model runs of about 9 minutes) and the logic bench came in between. The converter's spec group took 4478 s and its three planted faults 1030 s. Summed over their runs, the residual bench took 16136 s of wall time, the ramps 7852 s, the trim runs 4088 s and the sine run 2034 s, on a machine running about eight simulations at a time.
+
+The clean-clone CI run of 9098be3 (``bash .ci/run`` with an empty HOME, 2026-12-26) took 133 minutes and ended SIGNOFF FAIL for the converter; its cmp_t140 configuration passed. The sine run at tt, started first, had not finished after its 40-minute time-out, so the enob, power and calibration rows gave no figure, and the calibration fault could catch nothing. The agreement bench took 41 of its 45 minutes. Both ran beside the eight simulations of the converter's configuration and the two of the drawn cell's, ten on eight cores. Every other run also took longer than in the run of 5a7394e: 304 s a residual run against 202 s, 2552 s a ramp against 1963 s, 1365 s a trim run against 1022 s. The residual and ramp benches and the cells they simulate changed in between only in the 11 uA tail unit (a8e7290), so the machine or its load is the likely cause; that was not measured. The sine and agreement time-outs are now 60 minutes. The spec group took 6541 s and the planted faults 1410 s, so on such a machine a run takes more than the 120 minutes allowed, and the cuts listed above are needed. The clean-clone CI run of 3c2bd37, with the 60-minute time-outs, passed in 129 minutes (7748 s): the sine run took 44 minutes, the spec group 6235 s and the planted faults 1454 s, with albrix SIGNOFF OPEN (every miss pending, its three faults caught) and cmp_t140 SIGNOFF PASS.
+
+Where the run of 3c2bd37 spent its time
+---------------------------------------
+
+Read from the run folders' file times in that run. The spec group kept eight or more simulations running from start to end: the four ramps, the sine run, the agreement bench and two model corners first, with the drawn cell's configuration's two beside them, then the trim, decision and kickback runs, and the 80 residual runs from 3151 s to about 6270 s. The flow and logic benches ran at the end, in 164 s. The planted faults then ran side by side for 1454 s: the logic fault in 6 s, the swapped-tap fault's sine run in 679 s, and the ladder fault's model bench, two corners at a time, in 1453 s, with at most three of the eight cores busy after the sine run.
+
+Two changes cut that tail without changing any simulation:
+
+- The model bench runs the decks of a stage side by side: the fine stage's six decks, the mismatch deck and the integration and noise runs, which need only the coarse thresholds, start together. ``signoff sim signoff/albrix.toml model --corner tt -j 1`` on this tree took 276 s of wall time and 648 s of CPU beside six residual trials (below), against 977 s for the same corner in the spec group of the run of 3c2bd37, and printed the same figures and the same ``model:`` lines as that run.
+- ``make signoff`` starts the drawn cell's configuration once the converter's planted faults start, which is when signoff makes build/signoff/albrix/faults, or when the converter's run ends, and gives it four cores. Its four decision runs then use cores that the faults leave idle, instead of sharing the spec group's.
+
+The clean-clone CI run of 2e7807e (``bash .ci/run`` with an empty HOME, 2026-12-26), the first with both changes, passed in 109 minutes (6526 s), against 129 minutes for 3c2bd37. The spec group took 5723 s instead of 6235 s: the model corners took 258 to 397 s instead of 654 to 977 s, so the trim runs started at 643 s instead of 1628 s, and the residual runs at 2817 s instead of 3151 s. The planted faults took 754 s instead of 1454 s: the ladder fault's model runs 589 s, the swapped-tap fault's sine run 753 s, and the drawn cell's configuration, started with them, 673 s on four cores beside them. Every figure and every miss was that of the run of 3c2bd37: albrix SIGNOFF OPEN with every miss pending and its three faults caught, cmp_t140 SIGNOFF PASS. The 97 deck runs summed to 41357 s, the 80 residual runs to 20723 s (259 s a run), the ramps to 9621 s and the trim runs to 5460 s.
+
+Solver settings for the residual bench, tried and not taken. Each residual run at ss_cold sample 1 simulates 184 ns, 129 ns of it the start-up search (CAL_DONE at 129 ns); ngspice spent 217 s of 243 s loading the matrix, over 16767 accepted and 5918 rejected time points, so the devices' evaluation sets the time, and two extracted cmp_t140 copies are 440 of the bench's device instances. On that sample, with the deck's ``.option`` lines added to a copy of the run of 3c2bd37 (ngspice alone or beside up to three others):
+
+===========================  ==========  ==============================
+Setting                      Wall        Figures
+===========================  ==========  ==============================
+as the deck (gear, 1e-3)     244 s       as the CI run
+method=trap                  192 s       as the CI run
+reltol=2e-3                  202 s       as the CI run
+trtol=14                     268 s       as the CI run, same time points
+abstol=1e-10 vntol=1e-5      261 s       as the CI run
+itl4=5, 20 or 40             234 s       as the CI run (four side by side)
+===========================  ==========  ==============================
+
+Trapezoidal integration on six more samples (ss_cold 5, 6, 14, 31 and ss_hot 24, 35) moved sample 5 at ss_cold from 5.125 to 5.375 mV and gave a figure for samples 31 at ss_cold and 24 at ss_hot, which had none with gear; the others were unchanged. A solver setting that moves the figure of a sample whose decision sits on the threshold is not a free cut, so the deck keeps gear and 1e-3.
+
+On such a machine the spec group is bound by the run time summed over its one-thread runs, about 52000 s in the run of 3c2bd37, of which the residual runs took 21800 s. A run under 60 minutes needs that sum about halved. The residual row alone asks for 80 runs of the two extracted comparators through the start-up search, about 240 s each when run alone, which is 40 minutes of all eight cores. The start-up search is 129 of the 184 ns of a residual run at ss_cold, and only 26 of its cycles wait for the ladder (N_SETTLE), so even a ladder that needed no wait would take about 28% off a residual run. A cut of the size needed has to make each simulated comparator cheaper: the extracted cmp_t140 has 220 MOS devices against the 82 MOS instances of its schematic, because every drawn finger comes out as a device of its own (64 of the 220 are fingers of the trim varactors). Neither is a change to a bench; both are changes to the design or its layout, and neither was made.
+
+The clean-clone CI run of 82fac4d (``bash .ci/run`` with an empty HOME, 2026-12-26), whose benches and cells are those of 2e7807e, ended green with the same figures and verdicts but took 123 minutes (7377 s): spec group 6438 s, planted faults 872 s. Its 80 residual runs took 24015 s (300 s a run), the ramps 10521 s, the trim runs 5820 s and the sine run 2756 s. The landing run of 82fac4d did not finish within its 7200 s; the part of its output that can be read here ends after the converter's spec group, in the planted faults. The landing run of 1281e8b, with the same benches and cells and without the two cuts above, had passed in 6031 s. The same work thus takes from 109 to 129 minutes here (with the run of c4cebfc below) and from about 100 to more than 120 minutes on the landing machine, and a cut has to be larger than that spread to count.
+
+The clean-clone CI run of c4cebfc (``bash .ci/run`` with an empty HOME, 2026-12-26), whose benches and cells are again those of 2e7807e and which printed the same tables, ended green but took 129 minutes (7741 s): spec group 6747 s, planted faults 932 s, with albrix SIGNOFF OPEN (every miss pending, its three faults caught) and cmp_t140 SIGNOFF PASS. Its 80 residual runs took 24971 s (312 s a run), the ramps 11359 s, the trim runs 6107 s and the sine run 2886 s. Two scratch runs of the residual deck (the 62 ns runs below) ran beside it at the lowest priority and took 218 s of CPU in all, against about 55000 s for the run.
+
+Solver settings, second round
+-----------------------------
+
+Every whole-converter deck holds XSPICE A devices (the logic's bridges and d_cosim), and ngspice then sets trtol to 1 for the whole circuit: each run log says ``Reducing trtol to 1 for xspice 'A' devices``. That is why trtol=14 in the first round changed nothing. The control variable ``xtrtol`` keeps another value. ``rusage all`` after the residual deck at ss_cold sample 1 (run alone) gave 278.8 s in all, 250.4 s of it loading the matrix, 10.5 s factoring, 2.6 s solving and 6.4 s in the truncation-error check, over 77214 iterations and 22685 time points, 5918 of them rejected. The devices' evaluation sets the time: about 3.2 ms an iteration for the bench's 593 MOS devices, 440 of them in the two extracted cmp_t140.
+
+The runs below are copies of the residual run folders of the clean-clone CI run of 82fac4d, each run with ``ngspice -b run.sp`` and that run's .spiceinit, six to eight side by side on the 8 cores, timed with ``/usr/bin/time``. Only the one setting named was changed in each copy. The first row gives the CI run's figures, which the unchanged copy of sample 1 repeated, and that copy's time. "none" is the post script's "a decision is between logic levels before the next evaluation". Each figure is the residual in mV, with the thresholds after a 0 and after a 1 where they help.
+
+=============================  ==============  ==============  ==============  ==============  ==============  ==========  ===============
+Setting                        ss_cold 1       ss_cold 5       ss_cold 14      ss_cold 31      ss_hot 24       ss_hot 35   Wall, sample 1
+=============================  ==============  ==============  ==============  ==============  ==============  ==========  ===============
+as the deck                    3.375           5.125           none            none            none            4.125       296 s
+``set xtrtol=7``               3.125           none            3.875           4.375           3.125           4.125       188 s
+``set xtrtol=3``               3.125                                                                                       223 s
+reltol 1e-4 (reference)        3.375           5.125           4.125           4.625           3.375                       562 s
+reltol 1e-4, ``xtrtol=7``      3.375           5.125           none                                                        375 s
+``maxord=3`` and ``maxord=4``  3.375           5.125           none            none            none                        300 to 306 s
+=============================  ==============  ==============  ==============  ==============  ==============  ==========  ===============
+
+The reference, with reltol 1e-4 in place of the deck's 1e-3, gave the deck's figures and thresholds on both samples where the deck gave one, and a figure on all three where the deck gave none, at 1.9 times the deck's time. ``xtrtol=7`` took 36% off a run, but it put the threshold after a 1 0.25 mV higher than the reference on samples 1, 14, 31 and 24 (136.875 against 136.625 mV on sample 1, 136.125 against 135.875 on sample 14), the prior 0 threshold of sample 14 too, and left sample 5 without a figure. ``xtrtol=3`` gave the same thresholds as 7 on sample 1. A looser truncation-error check thus moves thresholds by the search's own resolution, in one direction, and it was not taken. With reltol 1e-4 as well it agreed with the reference on samples 1 and 5 but was slower than the deck. ``maxord`` changed neither a time point nor a figure: the same 22685 time points and 77214 iterations on sample 1.
+
+One stand-in tail with every device at m=13 (and 260 fF) in place of the thirteen tail_load instances was tried as a cheaper equivalent. It removed 48 MOS devices but added 11% time points (25159 against 22685 on sample 1), and side by side with the deck on the same machine load the two took 304.9 s and 304.8 s. Its figures were the deck's on samples 1, 5 and 35, the reference's on samples 14 and 31, and none on ss_hot 24. In the kickback bench at ff_cold (one tail with m=11 in the fixture) it moved the kickback from 4.0496 to 4.0660 mV. It was not taken.
+
+Where this leaves the CI time: a residual run costs what its devices cost at every time point, and the solver settings that make it cheaper move its thresholds. The time points do not follow the comparators' decisions. The first 62 ns of sample 1 at ss_cold (reset and the 26 cycles of N_SETTLE), run once as the deck and once with the two comparators' clock held low until 62 ns (a second clock_buffer for CLKD, a gated copy of CLK for CLKA; scratch edit of a copy, both at the lowest priority beside a CI run), took 7593 and 7497 time points, 26012 and 23998 iterations, and 112.6 and 105.7 s of CPU. With the comparators idle, what still switches (the clock edges through the buffers and the logic's events) sets the step, so holding the comparators' clock while the ladder settles would save only about 6% of that part of a run.
+
+The following change to the design would cut the sum further. It is an estimate from the run times above, and it was not made or run:
+
+- Fewer devices in the extracted cmp_t140: every drawn finger is a device of its own in signoff's extraction (220 against 82 schematic instances). In a scratch copy of the residual run of ss_cold sample 1, the fingers of cmp_t140 that share all four nets, W and L were merged into one device each with m set to their count and their diffusion areas and perimeters averaged, which leaves 109 devices a copy and 371 in the bench. Side by side with the unchanged copy on an otherwise idle machine it took 209.7 s against 319.2 s (34% less), over about the same time points (22965 against 22685). Its thresholds moved (140.375 and 136.875 mV against 139.625 and 136.625 mV), most likely because a merged device draws its mismatch once for all its fingers, so this measures the time and not the figures. The 64 trim varactor fingers are the binary units of the trim and are best left as drawn, which in a layout leaves the 156 other fingers of 70 instances to be drawn as fewer, wider ones, at the cost of a new layout and new decision, kickback and trim figures. Extraction itself is signoff's, and none of the keys that ``signoff help settings`` lists merges parallel devices; a netlist of the project's own in its place (``extracted``) would be a second extraction of the cell, which the project does not write.
+
+A ladder of half the resistance
+-------------------------------
+
+The ladder is now 16 kohm (1 kohm segments of w=2.8u, l=10.6u, about 10 uA while LADEN is high), with end switches of twice the width, so its tap pairs settle within 0.05 mV in 26.2 ns at ss_hot instead of 46 ns, and N_SETTLE is 16 instead of 26 (ladder note). Every whole-converter run and every residual run is ten cycles (20 ns) shorter: a residual run at ss_cold sample 1 ends at 164 ns instead of 184 ns.
+
+Side by side on this machine (2026-12-27, with the flow and logic benches running beside them), the residual deck of ss_cold sample 1 took 418 s of CPU with the new ladder and N_SETTLE 16 and 465 s with the 32 kohm ladder and N_SETTLE 26 (the same run folder with the ladder's lines and the logic put back), 10% less, over 14996 against 16767 printed time points. The same deck had taken 296 s in the runs of the second round above, so this machine ran about 1.5 times slower that day. ``signoff sim signoff/albrix.toml residual --corner ss_cold -j 8`` on the new ladder took 35 minutes for its 40 runs, 399 s of CPU a run.
+
+The residual figures at ss_cold moved with it. In that run 37 of the 40 samples gave a figure (samples 3, 24 and 29 gave none, for the reason given above), the worst residual was 4.625 mV with no sample above 5 mV, and the signed mean was -0.46 mV, against 38 samples, 5.125 mV (two above 5 mV) and -1.32 mV with the 32 kohm ladder in the clean-clone CI run of 1281e8b. This is most likely because the stiffer taps give way less under the comparators' kick while the search decides, which sets the trim closer to the differential that the 200 ohm input gives in conversion.

@@ -11,7 +11,7 @@ The first sine run at tt drew only the 10 uA bias from VDD, and CLKD never rose 
 Calibration wait
 ----------------
 
-The ladder's own bench measured 110 ns at the slow corners for every tap to come within 0.1 mV after it is switched on from discharged taps, which first set ``N_SETTLE`` to 55 cycles. Each tap pair, which is all that a trim sees, is within 0.05 mV after 46 ns, because the slowest mode of the ladder moves both taps of a pair together. ``N_SETTLE`` is therefore 26 cycles, which shortens every whole-converter run by about 60 ns. The residual bench, which calibrates the outermost pair on the real ladder at the slow corners, is the check on that choice.
+The ladder's own bench measures 58 ns at the slow corners for every tap to come within 0.1 mV after it is switched on from discharged taps. Each tap pair, which is all that a trim sees, is within 0.05 mV after 26.2 ns, because the slowest mode of the ladder moves both taps of a pair together. ``N_SETTLE`` is therefore 16 cycles (32 ns). The 32 kohm ladder that came first needed 110 and 46 ns, and the logic waited 26 cycles. Halving the ladder to 16 kohm took ten cycles off the start-up and 20 ns off every whole-converter run. The residual bench, which calibrates the outermost pair on the real ladder at the slow corners, is the check on that choice.
 
 A planted fault needs a failing figure, not a missing one
 ---------------------------------------------------------

@@ -53,7 +53,7 @@ Search
 
 While rst_n is low every trim sits at code 16 and cal_en, ladder_en, cal_done
 and cal_sat are low. Three edges after release cal_en and ladder_en rise, and
-the ladder gets ``N_SETTLE`` cycles (default 26, from the settling of the
+the ladder gets ``N_SETTLE`` cycles (default 16, from the settling of the
 ladder's tap pairs) before the first bit is tried. Then bits 4 down to 0 are
 tried on all fifteen comparators at once.
 
@@ -71,8 +71,8 @@ from the final codes. DEC reaches the sample register through an AND with
 cal_en, so from then on the search's inputs hold still. The state then counts
 three more edges and closes the kit's clock gate (sg13g2_lgcp_1), and
 cal_done rises on the next edge from its own flop on the free-running clock.
-With the default ``N_SETTLE`` cal_en is high for 56 cycles and cal_done rises
-63 edges after release. A new reset restarts everything from code 16.
+With the default ``N_SETTLE`` cal_en is high for 46 cycles and cal_done rises
+53 edges after release. A new reset restarts everything from code 16.
 
 Encoder and latency
 -------------------
@@ -319,8 +319,8 @@ Each stand-in evaluates on the rising edge of CLKD with the trim it holds and
 its previous decision as the prior, and drives DEC 0.1, 0.6 or 1.0 ns later,
 which spans the input delays the flow assumes. While CALEN is high a cell
 answers with the model's decision on its taps for that code and prior. We take
-the ladder to give no tap difference for the first 23 cycles after LADEN rises
-(the 46 ns its tap pairs need at ss_hot, see the ladder note), so a search that
+the ladder to give no tap difference for the first 14 cycles after LADEN rises
+(the 26.2 ns its tap pairs need at ss_hot, see the ladder note), so a search that
 votes too early ends on other codes. While CALEN is low the cells see an idle
 input of -10 mV until a search has ended, and every cell decides 0 there, which
 is the prior the model's search starts from. After the search they see 729
@@ -421,7 +421,7 @@ a band now and then, so the model's own search at ff_cold will sometimes miss
 the transistor search by a code for this reason alone.
 
 The model's search now takes six decisions at each code with the second to
-fourth as votes, after 26 decisions at code 16, and the code-15 case passes as
+fourth as votes, after the logic's N_SETTLE decisions at code 16, and the code-15 case passes as
 an ordinary test (``tests/test_logic_bench.py``). The logic bench gave 0
 failures and 0 unknown outputs after the change (``signoff sim
 signoff/albrix.toml logic --corner tt -j 1`` on main after the merge of the

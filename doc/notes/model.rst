@@ -19,7 +19,7 @@ Each comparator also carries a mismatch offset in its own frame, drawn once with
 
 The kick term is the shift that the other fourteen comparators leave on the shared 200 ohm input when they decide. Each one moves the differential input by the same amount with the sign of its decision in the converter's frame, so at comparator i's transition it is ``kick(14) x (i - (14 - i)) / 14`` in the converter's frame, a gain-like term that is zero at the middle comparator.
 
-The search is the one in ``rtl/cal_search.sv``. It starts with 26 decisions at code 16 on the settled taps, from a prior of 0. Then for bit 4 down to 0 it sets the bit and takes six decisions at that code, as the logic does, and keeps the bit on a majority of the second to fourth. The first of the six still sees the previous code in the logic's pipeline, and the last two only set the prior for the next code. Every decision uses the comparator's previous decision as its prior. CAL_SAT is set if a search ends at code 0 or 31. The encoder is the one in ``rtl/thermo_encoder.sv``, a majority of three neighbours followed by the 1-to-0 edge.
+The search is the one in ``rtl/cal_search.sv``. It starts with 16 decisions at code 16 on the settled taps (the logic's N_SETTLE), from a prior of 0. Then for bit 4 down to 0 it sets the bit and takes six decisions at that code, as the logic does, and keeps the bit on a majority of the second to fourth. The first of the six still sees the previous code in the logic's pipeline, and the last two only set the prior for the next code. Every decision uses the comparator's previous decision as its prior. CAL_SAT is set if a search ends at code 0 or 31. The encoder is the one in ``rtl/thermo_encoder.sv``, a majority of three neighbours followed by the 1-to-0 edge.
 
 Transition levels come from a noiseless rising ramp in 0.02 mV steps, with the rising ramp's priors (0 for cells 7 to 14, 1 for cells 0 to 6, design review R2). DNL is the worst of codes 1 to 14. INL is the worst distance of a level from its nominal (k - 8) x 20 mV, not from a fitted line, because the converter's levels are absolute. ENOB is taken as in the sine bench from 128 coherent samples of 155 mV amplitude, with each comparator's prior taken from its own previous decision. ``enob`` is at bin 63 (246.09 MHz, the coherent tone nearest Nyquist), which the stretch row reads, and ``enob_sine_bench`` is at bin 61 (238.28125 MHz), the tone of the sine bench. At these tones each comparator sees the sine through the input network's pole, and at its own sampling instant.
 

@@ -15,7 +15,7 @@ Albrix is a 4-bit, 500 MS/s flash ADC on IHP SG13G2, designed at transistor leve
 
 ## Results
 
-The figures below are from the clean-clone run of `bash .ci/run` on commit 5a7394e on 2026-12-25, which took 92 minutes. signoff/albrix.toml ended SIGNOFF OPEN, with every row it misses in the pending list and its three planted faults caught, and signoff/cmp_t140.toml ended SIGNOFF PASS. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
+The figures below are from the clean-clone run of `bash .ci/run` on commit 2e7807e on 2026-12-26, which took 109 minutes. signoff/albrix.toml ended SIGNOFF OPEN, with every row it misses in the pending list and its three planted faults caught, and signoff/cmp_t140.toml ended SIGNOFF PASS. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
 
 <!-- results table, typed out by doc/results_table.py -->
 
@@ -23,16 +23,16 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit 5a739
 |---|---|---|---|---|---|
 | Output codes seen on a full-scale ramp after calibration | at least 16 | 16 | tt | met | albrix |
 | Code reversals on a rising full-scale ramp after calibration | at most 0 | 0 | tt | met | albrix |
-| ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s | at least 3.5 bit | 4.0299 bit | tt | met | albrix |
-| Supply power at 500 MS/s with the ladder off | at most 4 mW | 1.712 mW | tt | met | albrix |
-| Largest gap between model and transistor transition levels | at most 3 mV | 2.27 mV | tt | met | albrix |
-| Model ENOB at Nyquist after calibration | at least 3.75 bit | 3.8884 bit | ff_cold | met (stretch) | albrix |
-| Smallest threshold step between adjacent trim codes | at least 3 mV | 2.375 mV | ss_cold | missed | albrix |
-| Largest threshold step between adjacent trim codes | at most 6 mV | 4.75 mV | ff_cold | met | albrix |
-| Threshold shift from the mid code to the lowest code | at least 45 mV | 40.438 mV | ss_cold | missed | albrix |
+| ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s | at least 3.5 bit | 3.9757 bit | tt | met | albrix |
+| Supply power at 500 MS/s with the ladder off | at most 4 mW | 1.7131 mW | tt | met | albrix |
+| Largest gap between model and transistor transition levels | at most 3 mV | 2.53 mV | tt | met | albrix |
+| Model ENOB at Nyquist after calibration | at least 3.75 bit | 3.8629 bit | ss_cold | met (stretch) | albrix |
+| Smallest threshold step between adjacent trim codes | at least 3 mV | 2.3125 mV | ss_cold | missed | albrix |
+| Largest threshold step between adjacent trim codes | at most 6 mV | 4.8125 mV | ff_cold | met | albrix |
+| Threshold shift from the mid code to the lowest code | at least 45 mV | 40.812 mV | ss_cold | missed | albrix |
 | Threshold shift from the mid code to the highest code | at least 45 mV | 36.812 mV | ss_cold | missed | albrix |
-| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.7965 ns | ss_cold | met | albrix |
-| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 2.3523 mV | ff_cold | met | albrix |
+| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.7874 ns | ss_cold | met | albrix |
+| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 4.0495 mV | ff_cold | missed | albrix |
 | Worst residual threshold error after the search, either prior code | at most 5 mV |  |  | not measured | albrix |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 | tt | met | albrix |
 | Unknown output bits after reset in Icarus | at most 0 | 0 | tt | met | albrix |
@@ -42,22 +42,22 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit 5a739
 | On-chip variation derate applied to the flow's timing | at least 5 % | 5 % | tt | met | albrix |
 | Mean residual after the search, both priors averaged, with its sign | at least -1, at most 1 mV |  |  | not measured | albrix |
 | CAL_SAT after the start-up search of the sine run | at most 0 | 0 | tt | met | albrix |
-| Largest distance of a ramp transition from its nominal level after calibration | at most 6 mV | 4.25 mV | ss_cold | met | albrix |
-| Earliest DEC change after the logic's clock, after full-scale steps | at least 0.1 ns | 0.2143 ns | ff_cold | met | albrix |
-| Latest DEC change after the logic's clock, on the ramp | at most 1 ns | 0.8978 ns | ss_hot | met | albrix |
-| Model DNL after calibration, worst of codes 1 to 14 | at most 0.5 LSB | 0.228 LSB | ss_cold | met | albrix |
-| Model INL after calibration, against the nominal levels | at most 0.5 LSB | 0.323 LSB | ss_cold | met | albrix |
-| Clock edge to half-supply output split at 2 mV overdrive, extracted layout | at most 0.8 ns | 0.7965 ns | ss_cold | met | cmp_t140 |
+| Largest distance of a ramp transition from its nominal level after calibration | at most 6 mV | 5.75 mV | ss_cold | met | albrix |
+| Earliest DEC change after the logic's clock, after full-scale steps | at least 0.1 ns | 0.1995 ns | ff_cold | met | albrix |
+| Latest DEC change after the logic's clock, on the ramp | at most 1 ns | 0.8547 ns | ss_cold | met | albrix |
+| Model DNL after calibration, worst of codes 1 to 14 | at most 0.5 LSB | 0.338 LSB | ss_cold | met | albrix |
+| Model INL after calibration, against the nominal levels | at most 0.5 LSB | 0.273 LSB | ss_cold | met | albrix |
+| Clock edge to half-supply output split at 2 mV overdrive, extracted layout | at most 0.8 ns | 0.7874 ns | ss_cold | met | cmp_t140 |
 
 <!-- end of results table -->
 
-The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The residual rows have no worst figure because 8 of the 40 samples at ss_cold and 2 at ss_hot gave none: the search homes in on the threshold, and there a decision was still between logic levels before the next evaluation. Over the samples that gave one, the residual reached 5.375 mV at ss_cold (one sample above 5 mV) and 4.125 mV at ss_hot, and the signed mean was -1.23 mV at ss_cold and +0.07 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt. The power row is the analog part on transistors, measured with the ladder off. The logic adds the flow's 2.10 mW estimate, about 3.81 mW in all against the 4 mW limit. The model rows come from the model bench's block runs with the comparator's mismatch and its .noise estimate (doc/notes/model.rst), and the agreement row compares the model at the transistor search's own trim codes with a 1 mV ramp at tt. The flow rows come from the kit's stock OpenROAD flow on the reworked logic, whose power the flow estimates at 2.10 mW after calibration (doc/notes/flow.rst, logic note).
+The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The kickback row is the kickback bench's worst over its three inputs, 2 mV either side of the threshold and held at both ends of the full scale; it misses at ff_cold with the input held at -160 mV, the bottom of the full scale, and stays at 2.4 mV or less near the threshold. The residual rows have no worst figure because 2 of the 40 samples at ss_cold and 1 at ss_hot gave none: the search homes in on the threshold, and there a decision was still between logic levels before the next evaluation. Rerun with reltol 1e-4 in place of the bench's 1e-3 (copies of the run folders of the clean-clone run of 82fac4d, whose figures equal these), the three samples give 4.125, 4.625 and 3.375 mV, so whether a decision there is still open at the next evaluation depends on the solver's tolerance (doc/notes/ci_time.rst). Over the samples that gave one, the residual reached 5.125 mV at ss_cold (two samples above 5 mV) and 4.125 mV at ss_hot, and the signed mean was -1.32 mV at ss_cold and -0.23 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt. The power row is the analog part on transistors, measured with the ladder off. The logic adds the flow's 2.10 mW estimate, about 3.81 mW in all against the 4 mW limit. The model rows come from the model bench's block runs with the comparator's mismatch and its .noise estimate (doc/notes/model.rst), and the agreement row compares the model at the transistor search's own trim codes with a 1 mV ramp at tt. The flow rows come from the kit's stock OpenROAD flow on the reworked logic, whose power the flow estimates at 2.10 mW after calibration (doc/notes/flow.rst, logic note).
 
-The drawn cmp_t140 now meets the decision-time row at every corner (0.7965 ns at ss_cold), after its outputs and DP and DN were rewired (comparator note, fourth attempt). The trim rows still miss at ss_cold, where the drawn DP and DN wiring leaves a step of 2.375 mV (design review W4), and the thresholds after a 0 and after a 1 still lie 4.8 mV apart at ss_cold. The ramp prints every transition level, and the levels of this run lie within 4.25 mV of nominal at every corner. The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
+The drawn cmp_t140 meets the decision-time row at every corner, with 0.7874 ns at ss_cold. The trim rows miss at ss_cold, where the drawn DP and DN wiring leaves a step of 2.3125 mV (design review W4), and the thresholds after a 0 and after a 1 lie 3.75 mV apart at ss_cold, on average over the samples of the residual bench. The ramp prints every transition level, and the levels of this run lie within 5.75 mV of nominal at every corner (transition 1 at ss_cold). The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
-![Ramp codes after calibration at the four corners, CI run of 5a7394e](doc/ramp_codes.png)
+![Ramp codes after calibration at the four corners, CI run of 2e7807e](doc/ramp_codes.png)
 
-![DEC changes against the window of the logic's input delays, CI run of 934d32b](doc/dec_window.png)
+![DEC changes against the window of the logic's input delays, CI run of 2e7807e](doc/dec_window.png)
 
 The two plots are drawn by `doc/plots.py` (which needs matplotlib; the tests do not) from that run's ramp records. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -73,7 +73,7 @@ make agreement # the model at the transistor search's trim codes against the who
 make test      # unit tests, the Verilator lint and Icarus tests of the logic, then signoff run on each configuration in signoff/
 ```
 
-`make sine` takes about 30 minutes on one core (28 minutes of CPU for 390 ns of simulated time at tt, doc/notes/ci_time.rst). `make model` takes about 9 minutes of one core, and doc/notes/model.rst describes the model and its parameters. `make agreement` takes about 28 minutes of one core and 9 of a second. `make test` is what CI runs (`.ci/run`). CI prints the time of every run. The block benches `ladder`, `bias`, `clock`, `comparator` and `shared_kick` carry no row, so `signoff run` skips them; run them with `signoff sim signoff/albrix.toml NAME --corner CORNER`. `make crossings` runs the block benches at the crossings outside the four corners (doc/crossings.rst), and `make tables` writes the sizing tables in doc/tables/. Neither runs in CI.
+`make sine` takes about 30 minutes on one core (28 minutes of CPU for 390 ns of simulated time at tt, doc/notes/ci_time.rst). `make model` takes about 5 minutes (276 s at tt for 648 s of CPU, doc/notes/ci_time.rst), since the model bench runs the decks of a stage side by side, and doc/notes/model.rst describes the model and its parameters. `make agreement` takes about 28 minutes of one core, with the model bench's block runs beside it. `make test` is what CI runs (`.ci/run`). CI prints the time of every run. The block benches `ladder`, `bias`, `clock`, `comparator` and `shared_kick` carry no row, so `signoff run` skips them; run them with `signoff sim signoff/albrix.toml NAME --corner CORNER`. `make crossings` runs the block benches at the crossings outside the four corners (doc/crossings.rst), and `make tables` writes the sizing tables in doc/tables/. Neither runs in CI.
 
 ## Sign-off
 
