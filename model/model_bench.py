@@ -141,6 +141,10 @@ def deck(copies, halvings, header, netlist, timing=False):
     # ladder copies: each size on its own ladder, with its mirrored partner on the same taps
     ladder = [k for k, c in enumerate(copies) if c.kind == "ladder"]
     if ladder:
+        # One such deck at ff_cold stopped at its first time point with the 16 kohm ladder
+        # ("timestep too small", tail_bias's rppd beyond its vmax); 1e12 ohm from every
+        # node to ground lets it start and carries about 1 pA.
+        lines.append(".option rshunt=1e12")
         lines += bias_group("lad", sum(1 if copies[k].size == 0 else 2 for k in ladder))
         for k in ladder:
             c = copies[k]

@@ -70,3 +70,11 @@ Failures met
   period.
 - Rerunning a generated deck by hand outside signoff failed with an undefined
   res_rppd model, because rppd needs the kit's r3_cmc OSDI model loaded.
+- With the 16 kohm ladder and its 640u switches, one of the model bench's
+  threshold decks at ff_cold (fine4, eight ladders with their comparators)
+  stopped at the first time point of its first transient ("timestep too small",
+  with tail_bias's rppd warning beyond its vmax), and the model printed no
+  figure. The same deck ran with the 32 kohm ladder, and also with the new
+  segments and the old switches. ``.option itl4=50`` did not help. The model
+  bench's ladder decks now set ``rshunt=1e12``, which let that deck run to the
+  end.
