@@ -66,7 +66,7 @@ Start-up calibration                                 53                  cycles 
 
 The residual threshold error after the search is specified at the slow corners over 40 mismatch samples. In the same run 2 samples at ss_cold and 1 at ss_hot gave no figure, because a decision was still between logic levels before the next evaluation. Rerun with reltol 1e-4 in place of the bench's 1e-3, the same three samples give 4.125, 4.625 and 3.375 mV (runs on copies of the run folders of the clean-clone CI run of 82fac4d, whose figures equal those of this table; CI time note, Solver settings, second round). The others reached 5.125 mV at ss_cold (two samples above the 5 mV limit) and 4.125 mV at ss_hot. The kickback row is the kickback bench's worst over its three inputs: 2 mV either side of the threshold and held at both ends of the full scale. It is largest with the input held at -160 mV, the bottom of the full scale, where it misses the 4 mV limit at ff_cold; near the threshold it stays at 2.4 mV or less. Every limit that a figure above misses stands in signoff/pending with its cause.
 
-The figures above and below were taken with the former calibration ladder of 32 kohm and N_SETTLE 26. The ladder is now 16 kohm and the logic waits 16 cycles (start-up row above), and no whole CI run of it has ended yet. Bench runs of commit abcda91 on 2026-12-27 (``signoff sim signoff/albrix.toml BENCH``, cmp_t140 extracted) gave a transition error of 3.75 mV at ss_cold and 2.25 mV at tt, ss_hot and ff_cold, 16 codes with no reversal at every corner, DEC changes from 0.1995 to 0.883 ns, 4.016 bit and 1.7126 mW at tt, 2.53 mV between model and transistors, and a ladder gain error of 0.206, 0.217, 0.208 and 0.205 % at tt, ss_cold, ss_hot and ff_cold in the model bench (tt, ss_cold and ss_hot from the model runs of the stopped CI run of abcda91, ff_cold from ``signoff sim`` with the model bench's shunt, ladder note). At ss_cold 37 of the 40 residual samples gave a figure, the worst 4.625 mV and the signed mean -0.46 mV. The trim, decision and kickback benches hold no ladder.
+The figures above and below were taken with the former calibration ladder of 32 kohm and N_SETTLE 26. The ladder is now 16 kohm and the logic waits 16 cycles (start-up row above), and no whole CI run of it has ended yet. Bench runs on 2026-12-27 (``signoff sim signoff/albrix.toml BENCH``, cmp_t140 extracted), on the cells and benches of abcda91, gave a transition error of 3.75 mV at ss_cold and 2.25 mV at tt, ss_hot and ff_cold, 16 codes with no reversal at every corner, DEC changes from 0.1995 to 0.883 ns, 4.016 bit and 1.7126 mW at tt, 2.53 mV between model and transistors, and a ladder gain error of 0.206, 0.217, 0.208 and 0.205 % at tt, ss_cold, ss_hot and ff_cold in the model bench (tt, ss_cold and ss_hot from the model runs of the stopped CI run of abcda91, ff_cold from ``signoff sim`` with the model bench's shunt, ladder note). Of the 40 residual samples, 37 gave a figure at ss_cold and 39 at ss_hot, the worst 4.625 mV at both corners and the signed mean -0.46 and +0.69 mV. The trim, decision and kickback benches hold no ladder.
 
 Figures by corner
 -----------------

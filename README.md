@@ -53,7 +53,7 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit 2e780
 
 The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The kickback row is the kickback bench's worst over its three inputs, 2 mV either side of the threshold and held at both ends of the full scale; it misses at ff_cold with the input held at -160 mV, the bottom of the full scale, and stays at 2.4 mV or less near the threshold. The residual rows have no worst figure because 2 of the 40 samples at ss_cold and 1 at ss_hot gave none: the search homes in on the threshold, and there a decision was still between logic levels before the next evaluation. Rerun with reltol 1e-4 in place of the bench's 1e-3 (copies of the run folders of the clean-clone run of 82fac4d, whose figures equal these), the three samples give 4.125, 4.625 and 3.375 mV, so whether a decision there is still open at the next evaluation depends on the solver's tolerance (doc/notes/ci_time.rst). Over the samples that gave one, the residual reached 5.125 mV at ss_cold (two samples above 5 mV) and 4.125 mV at ss_hot, and the signed mean was -1.32 mV at ss_cold and -0.23 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt. The power row is the analog part on transistors, measured with the ladder off. The logic adds the flow's 2.10 mW estimate, about 3.81 mW in all against the 4 mW limit. The model rows come from the model bench's block runs with the comparator's mismatch and its .noise estimate (doc/notes/model.rst), and the agreement row compares the model at the transistor search's own trim codes with a 1 mV ramp at tt. The flow rows come from the kit's stock OpenROAD flow on the reworked logic, whose power the flow estimates at 2.10 mW after calibration (doc/notes/flow.rst, logic note).
 
-The calibration ladder was halved to 16 kohm, with N_SETTLE 16 in place of 26, after that run (ladder note), and no whole CI run of it has ended yet. Its own bench runs with `signoff sim signoff/albrix.toml BENCH` on commit abcda91 (2026-12-27), with cmp_t140 extracted as in CI, gave the following. The ramp shows 16 codes and no reversal at every corner, with a transition error of 3.75 mV at ss_cold (5.75 mV in the table) and 2.25 mV at the other corners, and DEC changes between 0.1995 and 0.883 ns after the clock. The sine run gives 4.016 bit and 1.7126 mW at tt with CAL_SAT low, and the agreement bench 2.53 mV. The model's DNL and INL are 0.218 and 0.14 LSB at tt and 0.163 and 0.093 LSB at ff_cold, the logic bench has no failure, and the flow's setup and hold slacks are -0.12 and 0.097 ns. The residual bench gives a figure for 37 of the 40 samples at ss_cold, with a worst residual of 4.625 mV, none above 5 mV, and a signed mean of -0.46 mV. The trim, decision and kickback benches hold no ladder, so their rows stand as in the table.
+The calibration ladder was halved to 16 kohm, with N_SETTLE 16 in place of 26, after that run (ladder note), and no whole CI run of it has ended yet. Its own bench runs with `signoff sim signoff/albrix.toml BENCH` on 2026-12-27, on the cells and benches of abcda91 and the model bench of 4401f66, with cmp_t140 extracted as in CI, gave the following. The ramp shows 16 codes and no reversal at every corner, with a transition error of 3.75 mV at ss_cold (5.75 mV in the table) and 2.25 mV at the other corners, and DEC changes between 0.1995 and 0.883 ns after the clock. The sine run gives 4.016 bit and 1.7126 mW at tt with CAL_SAT low, and the agreement bench 2.53 mV. The model's DNL and INL are 0.218 and 0.14 LSB at tt and 0.163 and 0.093 LSB at ff_cold, the logic bench has no failure, and the flow's setup and hold slacks are -0.12 and 0.097 ns. The residual bench gives a figure for 37 of the 40 samples at ss_cold and 39 of the 40 at ss_hot. The worst residual is 4.625 mV at both corners, none above 5 mV, and the signed mean is -0.46 mV at ss_cold and +0.69 mV at ss_hot, so both residual rows miss only through the four samples without a figure. The trim, decision and kickback benches hold no ladder, so their rows stand as in the table.
 
 The drawn cmp_t140 meets the decision-time row at every corner, with 0.7874 ns at ss_cold. The trim rows miss at ss_cold, where the drawn DP and DN wiring leaves a step of 2.3125 mV (design review W4), and the thresholds after a 0 and after a 1 lie 3.75 mV apart at ss_cold, on average over the samples of the residual bench. The ramp prints every transition level, and the levels of this run lie within 5.75 mV of nominal at every corner (transition 1 at ss_cold). The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
