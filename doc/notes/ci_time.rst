@@ -202,6 +202,6 @@ Side by side on this machine (2026-12-27, with the flow and logic benches runnin
 
 The residual figures at ss_cold moved with it. In that run 37 of the 40 samples gave a figure (samples 3, 24 and 29 gave none, for the reason given above), the worst residual was 4.625 mV with no sample above 5 mV, and the signed mean was -0.46 mV, against 38 samples, 5.125 mV (two above 5 mV) and -1.32 mV with the 32 kohm ladder in the clean-clone CI run of 1281e8b. At ss_hot (the same command, 2026-12-27) 39 of the 40 samples gave a figure (sample 27 none), the worst 4.625 mV and the signed mean +0.69 mV, against 39 samples, 4.125 mV and -0.23 mV in that CI run. This is most likely because the stiffer taps give way less under the comparators' kick while the search decides, which sets the trim closer to the differential that the 200 ohm input gives in conversion.
 
-The clean-clone CI run of abcda91 (``bash .ci/run`` with an empty HOME, started 2026-12-27 at 03:01) was stopped after 74 minutes. All four ramps, the sine run and the agreement bench, started together at 03:02, were ended by their 60-minute time-outs at 04:02 with no figure, on a machine that ran the same residual deck about 1.45 times slower than on the day before (above). Their time-outs are now 120 minutes, so that a slow machine shows in the CI time rather than as missing figures. In the same run the model bench at ff_cold printed no figure (ladder note, Failures met). The run gave the same trim figures at ss_cold and tt as the runs before, and the model's figures at tt, ss_cold and ss_hot. It was stopped by hand at 04:15, because with the ramps lost it could no longer judge the converter and a new run would not have ended within the session.
+The clean-clone CI run of abcda91 (``bash .ci/run`` with an empty HOME, started 2026-12-27 at 03:01) was stopped after 74 minutes. All four ramps, the sine run and the agreement bench, started together at 03:02, were ended by their 60-minute time-outs at 04:02 with no figure, on a machine that ran the same residual deck about 1.5 times slower than on the day before (above). Their time-outs are now 120 minutes, so that a slow machine shows in the CI time rather than as missing figures. In the same run the model bench at ff_cold printed no figure (ladder note, Failures met). The run gave the same trim figures at ss_cold and tt as the runs before, and the model's figures at tt, ss_cold and ss_hot. It was stopped by hand at 04:15, because with the ramps lost it could no longer judge the converter and a new run would not have ended within the session.
 
 After that run the ramps at the four corners, the sine run and the agreement bench of the same tree ran side by side with ``signoff sim`` (seven ngspice processes, with up to fourteen more from the model bench's runs beside them for about 20 minutes). The ramps took 3728 to 4538 s of wall time (62 to 76 minutes), the sine run 4256 s and the agreement bench about 67 minutes, so with the former 60-minute time-outs they would have failed on that machine again. Their figures are in the README, below the results table.
