@@ -27,10 +27,14 @@ def logic_lines(trim_used):
         f"ASTIM [{' '.join(f'level_d{b}' for b in range(DAC_BITS))} finished_d] [{STIMULUS}] stimulus_out",
         "",
         "* logic output pins, each through its port buffer",
-        f"AOUT [{' '.join(pins)} calen_d laden_d]",
-        f"+ [{' '.join(p.replace('trim_d', 'trim_pin') for p in pins)} calen_pin laden_pin] logic_out",
+        "* A trim pin is static once the search is done, and its driver is the",
+        "* output stage of sg13g2_buf_1 alone (sg13g2_inv_1, the same 0.74 um NMOS",
+        "* and 1.12 um PMOS), behind a bridge of the inverse level.",
+        f"AOUTT [{' '.join(pins)}]",
+        f"+ [{' '.join(p.replace('trim_d', 'trim_pin') for p in pins)}] logic_out_inverted",
+        "AOUT [calen_d laden_d] [calen_pin laden_pin] logic_out",
     ]
-    lines += [f"XLT{i}_{b} TRIM{i}_{b} trim_pin{i}_{b} DVDD VSS sg13g2_buf_1"
+    lines += [f"XLT{i}_{b} TRIM{i}_{b} trim_pin{i}_{b} DVDD VSS sg13g2_inv_1"
               for i in trim_used for b in range(TRIM_BITS)]
     lines += [
         "XLCE CALEN calen_pin DVDD VSS sg13g2_buf_1",
@@ -45,7 +49,7 @@ def system_netlist():
     lines = [
         "* albrix_system: albrix_adc with albrix_logic in d_cosim, as the benches drive it",
         "* Typed out by benches/adc_harness.py; edit the script, not this file.",
-        "* The deck defines the models albrix_cosim, logic_in, logic_out, logic_zero and stimulus_out.",
+        "* The deck defines the models albrix_cosim, logic_in, logic_out, logic_out_inverted, logic_zero and stimulus_out.",
         "* albrix_cosim is the bench's own vvp: the logic and the bench's test equipment,",
         "* whose DAC code and end of record come out on LEVEL0..LEVEL11 and FINISHED.",
         "",

@@ -24,6 +24,8 @@ VRST rst_n 0 pwl(0 0 4n 0 4.05n {vdd})
 * logic
 .model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
 .model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)
+* the trim pins' drivers are inverters, so their bridge gives the inverse level
+.model logic_out_inverted dac_bridge (out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=30p t_fall=30p)
 .model logic_zero d_pulldown (load=0)
 .model stimulus_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 

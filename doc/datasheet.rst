@@ -114,7 +114,7 @@ cmp_t140's threshold against its trim code at both priors, from the trim bench o
 
 .. image:: cmp_t140_layout.png
 
-The drawn cmp_t140, 1,194 um2 in the LVS figure.
+The drawn cmp_t140, 1,262 um2 in the LVS figure.
 
 Power and figure of merit
 -------------------------
@@ -141,13 +141,13 @@ Only cmp_t140 is drawn. The other areas are estimates, and the table says how ea
 ==========================  ===========  ====================================================
 Block                       Area (um2)   Source
 ==========================  ===========  ====================================================
-cmp_t140 (two instances)    2 x 1,194    drawn, the LVS figure of its layout
-Other 13 comparators        13 x 1,194   estimated as the drawn cell's footprint
+cmp_t140 (two instances)    2 x 1,262    drawn, the LVS figure of its layout
+Other 13 comparators        13 x 1,262   estimated as the drawn cell's footprint
 Calibration ladder          2,700        estimated, three times its devices (900 um2)
 Tail bias                   11,000       estimated, mainly the VBN decoupling gate (10,000 um2)
 Clock buffer                300          estimated from its 17 um2 of gate
 Logic                       26,761       core of the stock flow's placed and routed run
-Total                       58,700       sum of the above, rounded
+Total                       59,700       sum of the above, rounded
 ==========================  ===========  ====================================================
 
 Views

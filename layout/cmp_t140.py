@@ -16,8 +16,11 @@ HALF_UNIT = (0.15, 0.25)     # XVPC, XVNC
 PAIR = (0.625, 0.2)          # XMP 2 fingers, XMN 6 fingers, 2 end dummies
 TRIM_FINGERS = {4: 4, 3: 2, 2: 1, 1: 1}   # varactor fingers per bit in each trim quadrant
 TRIM_STRIPS = {4: 2, 3: 2, 2: 2, 1: 1}
-DRIVER_N = {0: (0.2, 1), 1: (0.4, 1), 2: (0.4, 2), 3: (0.4, 4), 4: (0.4, 8)}   # finger w, fingers
-DRIVER_P = {0: (0.4, 1), 1: (0.8, 1), 2: (0.8, 2), 3: (0.8, 4), 4: (0.8, 8)}
+# The drivers are static after the search, so they take as few fingers as a
+# row 3.2 um high allows: every drawn finger is a device of its own in the
+# extracted netlist, and each costs simulation time at every time point.
+DRIVER_N = {0: (0.2, 1), 1: (0.4, 1), 2: (0.8, 1), 3: (1.6, 1), 4: (1.6, 2)}   # finger w, fingers
+DRIVER_P = {0: (0.4, 1), 1: (0.8, 1), 2: (1.6, 1), 3: (3.2, 1), 4: (3.2, 2)}
 LMIN = 0.13
 
 OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/cmp_t140.gds")
@@ -350,13 +353,10 @@ def build():
     top = lambda channel: channels[channel][-1][0]
 
     # trim drivers: PMOS row over channel A, NMOS row under channel C
+    # Each stick's TB and TA columns stand where channel C has room between
+    # the trim units' stubs, which come down into C from the T1 row.
     bits = [4, 3, 2, 1, 0]
-    widths = [width_of(driver_stick(b, "S", *DRIVER_N[b])[1], DRIVER_N[b][0], LMIN) for b in bits]
-    x = -(sum(widths) + 0.5 * (len(bits) - 1)) / 2
-    driver_x = {}
-    for b, width in zip(bits, widths):
-        driver_x[b] = x
-        x += width + 0.5
+    driver_x = {4: -6.91, 3: 0.52, 2: 4.38, 1: 6.71, 0: 8.53}
 
     channels["A"] = levels(0.3, [[f"TB{b}" for b in bits], [f"TA{b}" for b in bits]])
     p0 = Row("p", top("A") + 0.6, +1, "A", "B", "VDD")

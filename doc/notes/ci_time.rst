@@ -205,3 +205,19 @@ The residual figures at ss_cold moved with it. In that run 37 of the 40 samples 
 The clean-clone CI run of abcda91 (``bash .ci/run`` with an empty HOME, started 2026-12-27 at 03:01) was stopped after 74 minutes. All four ramps, the sine run and the agreement bench, started together at 03:02, were ended by their 60-minute time-outs at 04:02 with no figure, on a machine that ran the same residual deck about 1.5 times slower than on the day before (above). Their time-outs are now 120 minutes, so that a slow machine shows in the CI time rather than as missing figures. In the same run the model bench at ff_cold printed no figure (ladder note, Failures met). The run gave the same trim figures at ss_cold and tt as the runs before, and the model's figures at tt, ss_cold and ss_hot. It was stopped by hand at 04:15, because with the ramps lost it could no longer judge the converter and a new run would not have ended within the session.
 
 After that run the ramps at the four corners, the sine run and the agreement bench of the same tree ran side by side with ``signoff sim`` (seven ngspice processes, with up to fourteen more from the model bench's runs beside them for about 20 minutes). The ramps took 3728 to 4538 s of wall time (62 to 76 minutes), the sine run 4256 s and the agreement bench about 67 minutes, so with the former 60-minute time-outs they would have failed on that machine again. Their figures are in the README, below the results table.
+
+Fewer drawn fingers, and inverters on the trim pins
+---------------------------------------------------
+
+Two changes take devices out of every deck that holds the converter or its outer pair, and change no figure that was checked. The trim bit drivers of cmp_t140 are drawn in one finger a device (two for bit 4) instead of 0.4 um and 0.8 um fingers, which takes the extracted cell from 220 to 180 devices (layout note, Fewer fingers). Each trim pin of the logic is driven by sg13g2_inv_1 instead of sg13g2_buf_1: the pins are static once the search is done, and the inverter is the buffer's output stage alone (the same 0.74 um NMOS and 1.12 um PMOS), behind a bridge that gives the inverse level (``logic_out_inverted`` in benches/adc_sources.spice). The residual deck then holds 493 MOS devices instead of 593, and the whole converter about 1655 instead of 1885 (counted from the run folders' netlists).
+
+The residual deck of ss_cold sample 2 was copied from ``signoff sim signoff/albrix.toml residual --corner ss_cold --samples 2`` and run with ``ngspice -b`` twice side by side, once as it is now and once with the cell of 51e3557 and the buffers on the trim pins (2026-12-27, beside one to three other simulations):
+
+==========================================  ==========  ==============
+Deck                                        CPU         Printed points
+==========================================  ==========  ==============
+cell of 51e3557, sg13g2_buf_1 on the trims  304.7 s     15089
+180-device cell, sg13g2_inv_1 on the trims  252.2 s     15093
+==========================================  ==========  ==============
+
+That is 17% less, with as many time points. Two earlier pairs of the same kind, with the first cuts of the layout note's table (168 and 176 devices), gave 19% less each. The figures differ, because ngspice draws the mismatch of every device in turn, so a netlist with other devices gives each sample another draw: this sample read 2.125 mV with the cell of 51e3557 and gave no figure with the new one. In the same runs sample 2 gave the same thresholds (141.375 and 137.875 mV) with sg13g2_buf_1 and with sg13g2_inv_1 on the trim pins, on the 168-device cell, so the drivers themselves move nothing there.

@@ -1,18 +1,19 @@
 cmp_t140 layout
 ===============
 
-cmp_t140 is drawn whole (comparator_core, trim and input pair) as one top cell by ``layout/cmp_t140.py``, a gdstk script that writes ``build/layout/cmp_t140.gds`` (``make layout``). Devices are drawn straight from the kit's rules as sticks: one diffusion strip with its contacts, Metal1 columns and poly fingers. The device table at the top of the script holds the finger widths and counts, and it must follow the schematic (``cells/cmp_t140.spice`` and ``cells/comparator_core.spice``) line by line. LVS merges parallel fingers, so a device may be split over several fingers or sticks (XMTB is eight fingers of 4 um, for example).
+cmp_t140 is drawn whole (comparator_core, trim and input pair) as one top cell by ``layout/cmp_t140.py``, a gdstk script that writes ``build/layout/cmp_t140.gds`` (``make layout``). Devices are drawn straight from the kit's rules as sticks: one diffusion strip with its contacts, Metal1 columns and poly fingers. The device table at the top of the script holds the finger widths and counts, and it must follow the schematic (``cells/cmp_t140.spice`` and ``cells/comparator_core.spice``) line by line. LVS merges parallel fingers, so a device may be split over several fingers or sticks (XMTB is eight fingers of 4 um, for example). signoff's extraction keeps every drawn finger as a device of its own, so the number of fingers sets what the extracted cell costs at each time point of a simulation (section Fewer fingers).
 
 Floorplan
 ---------
 
-The cell is 23.5 um by 50.7 um (1194 um2 in the LVS figure). Rows run across it, each with its supply rail and tie on one side, and from the bottom they are:
+The cell is 23.2 um by 54.3 um (1262 um2 in the LVS figure). Rows run across it, each with its supply rail and tie on one side, and from the bottom they are:
 
 =======  ======  ==========================================================================
 Row      Type    Contents
 =======  ======  ==========================================================================
-P0       PMOS    trim bit drivers, one stick a bit (B and A inverters share the supply)
-N0       NMOS    trim bit drivers
+P0       PMOS    trim bit drivers, one stick a bit (B and A inverters share the supply),
+                 one finger a device, two for bit 4, up to 3.2 um wide
+N0       NMOS    trim bit drivers, as P0, up to 1.6 um wide
 T1       NMOS    trim units, P side on the left, N side on the right
 T2       NMOS    trim units, N side on the left, P side on the right, CALEN half units
 PR       NMOS    input pair stick with XXP, XLD, XXN and end dummies, XMD and its dummy
@@ -150,6 +151,24 @@ Trim unit 0.25 um long
 
 The figures above were taken with trim units 0.23 um long. The schematic's unit then became 0.25 um long (commit 7f6a0d0, comparator note), so ``UNIT`` and ``HALF_UNIT`` in the script followed it, and the TA4 link between the driver channels moved from x = -3.6 um to -4.0 um, where the TA1 link of the wider array no longer runs next to it. DRC, LVS and pex pass on the merged tree (``signoff run signoff/cmp_t140.toml --only drc,lvs,pex``). The extracted figures with the longer unit are those of the CI run in the README.
 
+Fewer fingers
+-------------
+
+signoff's extraction keeps every drawn finger as a device of its own, and a transient spends most of its time evaluating devices at every time point, so the drawn cell's finger count sets what every bench that holds it costs (CI time note). The trim bit drivers were drawn in fingers of 0.4 um (NMOS) and 0.8 um (PMOS), 60 fingers for their 20 devices. They are static once the search is done and match nothing, so each now takes one finger, and bit 4 two, at most 1.6 um (NMOS) and 3.2 um (PMOS) wide. That takes the extracted cell from 220 to 180 devices and makes the P0 and N0 rows 2.4 and 1.2 um higher. Each stick stands at a chosen x, so that its TB and TA columns reach channel C where the trim units' stubs leave room, and the Metal4 links between the driver channels keep their places. DRC, LVS and extraction pass (``signoff run signoff/cmp_t140.toml --only drc,lvs,pex``), and ``layout/wiring.py`` gives the same wiring on DP, DN, GP, GN, XP, XN, OUTP, OUTN and TAIL as before, to 0.1 fF.
+
+Two more cuts were drawn together with the drivers' and taken out again: the PMOS mux switches in two 2 um fingers each, with the same GN diffusion as four 1 um fingers (8 devices fewer), and XMTB in four fingers of 8 um (4 fewer). The table gives each cell's kickback at ff_cold and decision time at ss_cold from ``signoff sim signoff/albrix.toml kickback --corner ff_cold`` and ``signoff sim signoff/cmp_t140.toml decision --corner ss_cold``. The two kickback figures marked "deck copy" come from the kickback deck of such a run, copied and run with ``ngspice -b`` once with each extracted netlist, side by side.
+
+=====================================  =======  ======================  ==========================
+Cell                                   Devices  Kickback, ff_cold (mV)  Decision, ss_cold (ns)
+=====================================  =======  ======================  ==========================
+drivers, mux and XMTB                  168      4.3894                  0.7645
+drivers and XMTB                       176      4.2385                  0.7666
+drivers (the cell as drawn)            180      4.0476 (deck copy)      0.7880
+cell of 51e3557                        220      4.0496 (deck copy)      0.7874 (CI run of 1281e8b)
+=====================================  =======  ======================  ==========================
+
+The mux in fewer fingers took 1.4 fF of wiring off GP and GN (11.8 to 10.4 fF on GP), mostly their coupling to INP, INN, CALP and CALN beside the interleaved columns, so the kick that reaches the input grew. XMTB in wider fingers moved the kick and the search codes and made the decision faster, which points to more tail current than in the narrower fingers, against the 1 um unit that tail_bias mirrors. Both would worsen the kickback row, which is already missed, so neither was kept.
+
 Layout failures met
 -------------------
 
@@ -188,6 +207,12 @@ Trim step below 3 mV at ss_cold
 
 CLK beside GN in channel E
     The CLK track in channel E lies next to the GN track and two levels from GP's, and the extracted cell couples CLK to GN by 0.85 fF and to GP by 0.37 fF. Each clock edge kicks the gates apart by about 1.6 mV at evaluation and 2.4 mV at reset at ff_cold, which is most of the kick near the threshold. Splitting the track into one piece for each tail switch half, each with its own Metal4 link to channel F (x = 6.3 um and its mirror), was drawn and extracted and brought the two to 0.19 and 0.22 fF. It was not kept, because at the bottom of the full scale this coupling offsets part of the pair's own kick, which then rose to 5.9 mV at ff_cold (comparator note, Design failures met).
+
+Driver stubs among the trim stubs
+    With the narrower driver sticks centred as before, the script's own spacing check found driver stubs in channel C 0.28 um from trim unit stubs of other nets (TB4 beside TB2, TB3 beside TB0), and the TB and TA tracks of channels A and B overlapping their neighbours' at the old link positions. Each stick now stands at a chosen x, with its TB and TA columns where the old sticks had columns of the same nets.
+
+Kickback up with the mux and tail in fewer fingers
+    The first cut of section Fewer fingers also drew the PMOS mux switches and XMTB in fewer, wider fingers, and the kickback at ff_cold rose from 4.05 to 4.39 mV. Cause: less wiring on GP and GN beside the mux, and more tail current in the wider XMTB fingers. Fix: both are drawn as before, and only the drivers changed.
 
 Open items
 ----------
