@@ -38,7 +38,7 @@ VDD, VSS       supply     1.2 V and ground
 Key parameters
 --------------
 
-Every figure is a simulation. "Extracted" means the run simulated cmp_t140 (comparators 0 and 14) from its extracted layout and every other cell from its schematic, "model" that it comes from the Python model with parameters from block runs at the same corner, and "flow" that it is the kit's OpenROAD flow's estimate. The run is the clean-clone CI run of 1281e8b (``bash .ci/run``). Min and max are over the four corners of the specification (tt, ss_cold, ss_hot and ff_cold), and typical is tt.
+Every figure is a simulation. "Extracted" means the run simulated cmp_t140 (comparators 0 and 14) from its extracted layout and every other cell from its schematic, "model" that it comes from the Python model with parameters from block runs at the same corner, and "flow" that it is the kit's OpenROAD flow's estimate. The run is the clean-clone CI run of d1bf868 (``bash .ci/run``). Min and max are over the four corners of the specification (tt, ss_cold, ss_hot and ff_cold), and typical is tt.
 
 =========================================  ========  ========  ========  ======  =========  ==================================
 Parameter                                  Min       Typical   Max       Unit    Source     Note
@@ -47,10 +47,10 @@ Resolution                                           4                   bit
 Sample rate                                          500                 MS/s
 Output codes on a full-scale ramp          16        16        16                extracted
 Code reversals on a rising ramp            0         0         0                 extracted
-Transition error after calibration                   2.25      5.75      mV      extracted  limit 6 mV, 2 mV ramp grid
-ENOB, 238.28125 MHz, 128 samples                     3.98                bit     extracted  tt only
-ENOB at Nyquist                            3.86      3.96      3.97      bit     model      with mismatch, noise estimated
-DNL after calibration                                0.22      0.34      LSB     model      one mismatch draw a corner
+Transition error after calibration                   2.25      3.75      mV      extracted  limit 6 mV, 2 mV ramp grid
+ENOB, 238.28125 MHz, 128 samples                     4.02                bit     extracted  tt only
+ENOB at Nyquist                            3.85      3.94      4.00      bit     model      with mismatch, noise estimated
+DNL after calibration                                0.22      0.24      LSB     model      one mismatch draw a corner
 INL after calibration                                0.14      0.27      LSB     model      one mismatch draw a corner
 Model against transistor levels                      2.53                mV      both       limit 3 mV, tt only
 Analog supply power, ladder off                      1.71                mW      extracted  tt only
@@ -59,14 +59,12 @@ Decision time, 2 mV overdrive              0.44      0.55      0.79      ns     
 Kickback at the input, 200 ohm source      2.98      3.82      4.05      mV      extracted  limit 4 mV, missed at -160 mV
 Trim step                                  2.31      3.75      4.81      mV      extracted  limit 3 to 6 mV, missed at ss_cold
 Trim range below the mid code              40.8      61.7      70.6      mV      extracted  45 mV, missed at ss_cold
-Trim range above the mid code              36.8      57.6      66.2      mV      extracted  45 mV, missed at ss_cold
-DEC after the logic clock                  0.20                0.85      ns      extracted  window 0.1 to 1.0 ns
+Trim range above the mid code              36.9      57.7      66.2      mV      extracted  45 mV, missed at ss_cold
+DEC after the logic clock                  0.20                0.88      ns      extracted  window 0.1 to 1.0 ns
 Start-up calibration                                 53                  cycles  RTL        N_SETTLE 16
 =========================================  ========  ========  ========  ======  =========  ==================================
 
-The residual threshold error after the search is specified at the slow corners over 40 mismatch samples. In the same run 2 samples at ss_cold and 1 at ss_hot gave no figure, because a decision was still between logic levels before the next evaluation. Rerun with reltol 1e-4 in place of the bench's 1e-3, the same three samples give 4.125, 4.625 and 3.375 mV (runs on copies of the run folders of the clean-clone CI run of 82fac4d, whose figures equal those of this table; CI time note, Solver settings, second round). The others reached 5.125 mV at ss_cold (two samples above the 5 mV limit) and 4.125 mV at ss_hot. The kickback row is the kickback bench's worst over its three inputs: 2 mV either side of the threshold and held at both ends of the full scale. It is largest with the input held at -160 mV, the bottom of the full scale, where it misses the 4 mV limit at ff_cold; near the threshold it stays at 2.4 mV or less. Every limit that a figure above misses stands in signoff/pending with its cause.
-
-The figures above and below were taken with the former calibration ladder of 32 kohm and N_SETTLE 26. The ladder is now 16 kohm and the logic waits 16 cycles (start-up row above), and no whole CI run of it has ended yet. Bench runs on 2026-12-27 (``signoff sim signoff/albrix.toml BENCH``, cmp_t140 extracted), on the cells and benches of abcda91, gave a transition error of 3.75 mV at ss_cold and 2.25 mV at tt, ss_hot and ff_cold, 16 codes with no reversal at every corner, DEC changes from 0.1995 to 0.883 ns, 4.016 bit and 1.7126 mW at tt, 2.53 mV between model and transistors, and a ladder gain error of 0.206, 0.217, 0.208 and 0.205 % at tt, ss_cold, ss_hot and ff_cold in the model bench (tt, ss_cold and ss_hot from the model runs of the stopped CI run of abcda91, ff_cold from ``signoff sim`` with the model bench's shunt, ladder note). Of the 40 residual samples, 37 gave a figure at ss_cold and 39 at ss_hot, the worst 4.625 mV at both corners and the signed mean -0.46 and +0.69 mV. The trim, decision and kickback benches hold no ladder.
+The residual threshold error after the search is specified at the slow corners over 40 mismatch samples. In the same run 10 samples at ss_cold and 7 at ss_hot gave no figure, because comparator 14 had not decided when CLKA fell, at a test input within a fraction of a millivolt of its threshold, and DEC was still between logic levels before the next evaluation. The other 30 and 33 samples reached 4.375 mV at ss_cold and 4.875 mV at ss_hot, none above the 5 mV limit, with signed means of -0.90 and +0.59 mV. The kickback row is the kickback bench's worst over its three inputs: 2 mV either side of the threshold and held at both ends of the full scale. It is largest with the input held at -160 mV, the bottom of the full scale, where it misses the 4 mV limit at ff_cold; near the threshold it stays at 2.4 mV or less. Every limit that a figure above misses stands in signoff/pending with its cause.
 
 Figures by corner
 -----------------
@@ -76,25 +74,25 @@ Same run as above.
 =====================================  ========  ========  ========  ========  ======
 Figure                                 tt        ss_cold   ss_hot    ff_cold   Unit
 =====================================  ========  ========  ========  ========  ======
-Transition error (ramp)                2.25      5.75      2.25      2.25      mV
-Earliest DEC after CLKD                0.219     0.244     0.259     0.200     ns
-Latest DEC after CLKD                  0.650     0.855     0.831     0.504     ns
-Decision time (cmp_t140 extracted)     0.553     0.787     0.729     0.440     ns
-Kickback near the threshold            2.07      2.13      1.67      2.38      mV
-Kickback, worst (input at -160 mV)     3.82      3.22      2.98      4.05      mV
+Transition error (ramp)                2.25      3.75      2.25      2.25      mV
+Earliest DEC after CLKD                0.218     0.245     0.259     0.199     ns
+Latest DEC after CLKD                  0.661     0.883     0.830     0.503     ns
+Decision time (cmp_t140 extracted)     0.553     0.788     0.729     0.440     ns
+Kickback near the threshold            2.07      2.13      1.66      2.38      mV
+Kickback, worst (input at -160 mV)     3.82      3.21      2.98      4.05      mV
 Smallest trim step                     3.75      2.31      3.06      4.25      mV
-Largest trim step                      4.13      2.88      3.50      4.81      mV
-Model ENOB at Nyquist                  3.96      3.86      3.91      3.97      bit
-Model DNL                              0.22      0.34      0.24      0.17      LSB
-Model INL                              0.14      0.27      0.25      0.15      LSB
-Ladder gain error (model bench)        0.146     0.161     0.153     0.140     %
+Largest trim step                      4.13      2.81      3.50      4.81      mV
+Model ENOB at Nyquist                  3.94      3.92      3.85      4.00      bit
+Model DNL                              0.22      0.23      0.24      0.16      LSB
+Model INL                              0.14      0.27      0.25      0.09      LSB
+Ladder gain error (model bench)        0.206     0.217     0.208     0.205     %
 Input network pole (model bench)       1769      1535      1668      1890      MHz
 =====================================  ========  ========  ========  ========  ======
 
 Plots
 -----
 
-The plots are drawn by ``doc/plots.py`` from the run folders of the clean-clone CI run of 2e7807e (``python3 doc/plots.py build/signoff/albrix/spec "CI run of 2e7807e"``), whose cells and benches are those of 1281e8b, and the layout picture by ``make layout-png``.
+The plots are drawn by ``doc/plots.py`` from the run folders of the clean-clone CI run of d1bf868 (``python3 doc/plots.py build/signoff/albrix/spec "CI run of d1bf868"``), and the layout picture by ``make layout-png`` from the same commit.
 
 .. image:: transitions.png
 

@@ -3,7 +3,7 @@
 Results
 =======
 
-From the clean-clone CI run of 2e7807e.
+From the clean-clone CI run of d1bf868.
 
 albrix
 ------
@@ -37,19 +37,19 @@ albrix
      - met
    * - ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s
      - at least 3.5
-     - 3.9757
+     - 4.016
      - bit
      - tt
-     - 3.9757
-     - 3.9757
+     - 4.016
+     - 4.016
      - met
    * - Supply power at 500 MS/s with the ladder off
      - at most 4
-     - 1.7131
+     - 1.7125
      - mW
      - tt
-     - 1.7131
-     - 1.7131
+     - 1.7125
+     - 1.7125
      - met
    * - Largest gap between model and transistor transition levels
      - at most 3
@@ -61,11 +61,11 @@ albrix
      - met
    * - Model ENOB at Nyquist after calibration
      - at least 3.75
-     - 3.8629
+     - 3.8528
      - bit
-     - ss_cold
-     - 3.8629
-     - 3.9731
+     - ss_hot
+     - 3.8528
+     - 4.0038
      - met (stretch)
    * - Smallest threshold step between adjacent trim codes
      - at least 3
@@ -80,7 +80,7 @@ albrix
      - 4.8125
      - mV
      - ff_cold
-     - 2.875
+     - 2.8125
      - 4.8125
      - met
    * - Threshold shift from the mid code to the lowest code
@@ -93,27 +93,27 @@ albrix
      - missed
    * - Threshold shift from the mid code to the highest code
      - at least 45
-     - 36.812
+     - 36.938
      - mV
      - ss_cold
-     - 36.812
+     - 36.938
      - 66.188
      - missed
    * - Clock edge to half-supply output split at 2 mV overdrive
      - at most 0.8
-     - 0.7874
+     - 0.788
      - ns
      - ss_cold
      - 0.4398
-     - 0.7874
+     - 0.788
      - met
    * - Differential kickback at the comparator input through 200 ohm
      - at most 4
-     - 4.0495
+     - 4.0476
      - mV
      - ff_cold
-     - 2.9797
-     - 4.0495
+     - 2.9787
+     - 4.0476
      - missed
    * - Worst residual threshold error after the search, either prior code
      - at most 5
@@ -141,19 +141,19 @@ albrix
      - met
    * - Worst setup slack of the routed logic, slow and fast corners
      - at least 0
-     - -0.122
+     - -0.12
      - ns
      - tt
-     - -0.122
-     - -0.122
+     - -0.12
+     - -0.12
      - missed
    * - Worst hold slack of the routed logic, slow and fast corners
      - at least 0
-     - 0.071
+     - 0.097
      - ns
      - tt
-     - 0.071
-     - 0.071
+     - 0.097
+     - 0.097
      - met
    * - Routing and antenna violations of the routed logic
      - at most 0
@@ -189,42 +189,42 @@ albrix
      - met
    * - Largest distance of a ramp transition from its nominal level after calibration
      - at most 6
-     - 5.75
+     - 3.75
      - mV
      - ss_cold
      - 2.25
-     - 5.75
+     - 3.75
      - met
    * - Earliest DEC change after the logic's clock, after full-scale steps
      - at least 0.1
-     - 0.1995
+     - 0.1994
      - ns
      - ff_cold
-     - 0.1995
+     - 0.1994
      - 0.2587
      - met
    * - Latest DEC change after the logic's clock, on the ramp
      - at most 1
-     - 0.8547
+     - 0.883
      - ns
      - ss_cold
-     - 0.5042
-     - 0.8547
+     - 0.5033
+     - 0.883
      - met
    * - Model DNL after calibration, worst of codes 1 to 14
      - at most 0.5
-     - 0.338
+     - 0.237
      - LSB
-     - ss_cold
-     - 0.167
-     - 0.338
+     - ss_hot
+     - 0.163
+     - 0.237
      - met
    * - Model INL after calibration, against the nominal levels
      - at most 0.5
      - 0.273
      - LSB
      - ss_cold
-     - 0.14
+     - 0.093
      - 0.273
      - met
 
@@ -244,9 +244,9 @@ cmp_t140
      - Status
    * - Clock edge to half-supply output split at 2 mV overdrive, extracted layout
      - at most 0.8
-     - 0.7874
+     - 0.788
      - ns
      - ss_cold
      - 0.4398
-     - 0.7874
+     - 0.788
      - met

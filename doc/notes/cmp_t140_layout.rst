@@ -37,7 +37,7 @@ The ports are labelled on their Metal3 tracks (INP, INN, CALP, CALN, DEC in the 
 
 .. image:: ../cmp_t140_layout.png
 
-The picture is drawn by ``make layout-png`` (``layout/cmp_t140_png.py`` under ``klayout -zz``) from commit 295fac1.
+The picture is drawn by ``make layout-png`` (``layout/cmp_t140_png.py`` under ``klayout -zz``) from commit d1bf868.
 
 Matching
 --------
@@ -167,7 +167,7 @@ drivers (the cell as drawn)            180      4.0476 (deck copy)      0.7880
 cell of 51e3557                        220      4.0496 (deck copy)      0.7874 (CI run of 1281e8b)
 =====================================  =======  ======================  ==========================
 
-The mux in fewer fingers took 1.4 fF of wiring off GP and GN (11.8 to 10.4 fF on GP), mostly their coupling to INP, INN, CALP and CALN beside the interleaved columns, so the kick that reaches the input grew. XMTB in wider fingers moved the kick and the search codes and made the decision faster, which points to more tail current than in the narrower fingers, against the 1 um unit that tail_bias mirrors. Both would worsen the kickback row, which is already missed, so neither was kept.
+The clean-clone CI run of d1bf868 gave the cell as drawn the same two figures (4.0476 mV and 0.788 ns), and cmp_t140's own configuration ended SIGNOFF PASS in it. The mux in fewer fingers took 1.4 fF of wiring off GP and GN (11.8 to 10.4 fF on GP), mostly their coupling to INP, INN, CALP and CALN beside the interleaved columns, so the kick that reaches the input grew. XMTB in wider fingers moved the kick and the search codes and made the decision faster, which points to more tail current than in the narrower fingers, against the 1 um unit that tail_bias mirrors. Both would worsen the kickback row, which is already missed, so neither was kept.
 
 Layout failures met
 -------------------

@@ -15,7 +15,7 @@ Albrix is a 4-bit, 500 MS/s flash ADC on IHP SG13G2, designed at transistor leve
 
 ## Results
 
-The figures below are from the clean-clone run of `bash .ci/run` on commit 2e7807e on 2026-12-26, which took 109 minutes. signoff/albrix.toml ended SIGNOFF OPEN, with every row it misses in the pending list and its three planted faults caught, and signoff/cmp_t140.toml ended SIGNOFF PASS. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
+The figures below are from the clean-clone run of `bash .ci/run` on commit d1bf868 on 2026-12-27, which took 131 minutes (7878 s). signoff/albrix.toml ended SIGNOFF OPEN, with every row it misses in the pending list and its three planted faults caught, and signoff/cmp_t140.toml ended SIGNOFF PASS. cmp_t140 is drawn, so every bench of `signoff/albrix.toml` simulates cmp_t140 (both copies, comparators 0 and 14) from its extracted netlist (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The logic is RTL through ngspice's d_cosim on Icarus. The worst value over the corners is shown, with the corner where it occurs.
 
 <!-- results table, typed out by doc/results_table.py -->
 
@@ -23,43 +23,43 @@ The figures below are from the clean-clone run of `bash .ci/run` on commit 2e780
 |---|---|---|---|---|---|
 | Output codes seen on a full-scale ramp after calibration | at least 16 | 16 | tt | met | albrix |
 | Code reversals on a rising full-scale ramp after calibration | at most 0 | 0 | tt | met | albrix |
-| ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s | at least 3.5 bit | 3.9757 bit | tt | met | albrix |
-| Supply power at 500 MS/s with the ladder off | at most 4 mW | 1.7131 mW | tt | met | albrix |
+| ENOB, 128 coherent samples of 238.28125 MHz at 500 MS/s | at least 3.5 bit | 4.016 bit | tt | met | albrix |
+| Supply power at 500 MS/s with the ladder off | at most 4 mW | 1.7125 mW | tt | met | albrix |
 | Largest gap between model and transistor transition levels | at most 3 mV | 2.53 mV | tt | met | albrix |
-| Model ENOB at Nyquist after calibration | at least 3.75 bit | 3.8629 bit | ss_cold | met (stretch) | albrix |
+| Model ENOB at Nyquist after calibration | at least 3.75 bit | 3.8528 bit | ss_hot | met (stretch) | albrix |
 | Smallest threshold step between adjacent trim codes | at least 3 mV | 2.3125 mV | ss_cold | missed | albrix |
 | Largest threshold step between adjacent trim codes | at most 6 mV | 4.8125 mV | ff_cold | met | albrix |
 | Threshold shift from the mid code to the lowest code | at least 45 mV | 40.812 mV | ss_cold | missed | albrix |
-| Threshold shift from the mid code to the highest code | at least 45 mV | 36.812 mV | ss_cold | missed | albrix |
-| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.7874 ns | ss_cold | met | albrix |
-| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 4.0495 mV | ff_cold | missed | albrix |
+| Threshold shift from the mid code to the highest code | at least 45 mV | 36.938 mV | ss_cold | missed | albrix |
+| Clock edge to half-supply output split at 2 mV overdrive | at most 0.8 ns | 0.788 ns | ss_cold | met | albrix |
+| Differential kickback at the comparator input through 200 ohm | at most 4 mV | 4.0476 mV | ff_cold | missed | albrix |
 | Worst residual threshold error after the search, either prior code | at most 5 mV |  |  | not measured | albrix |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 | tt | met | albrix |
 | Unknown output bits after reset in Icarus | at most 0 | 0 | tt | met | albrix |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | -0.122 ns | tt | missed | albrix |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.071 ns | tt | met | albrix |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | -0.12 ns | tt | missed | albrix |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.097 ns | tt | met | albrix |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | tt | met | albrix |
 | On-chip variation derate applied to the flow's timing | at least 5 % | 5 % | tt | met | albrix |
 | Mean residual after the search, both priors averaged, with its sign | at least -1, at most 1 mV |  |  | not measured | albrix |
 | CAL_SAT after the start-up search of the sine run | at most 0 | 0 | tt | met | albrix |
-| Largest distance of a ramp transition from its nominal level after calibration | at most 6 mV | 5.75 mV | ss_cold | met | albrix |
-| Earliest DEC change after the logic's clock, after full-scale steps | at least 0.1 ns | 0.1995 ns | ff_cold | met | albrix |
-| Latest DEC change after the logic's clock, on the ramp | at most 1 ns | 0.8547 ns | ss_cold | met | albrix |
-| Model DNL after calibration, worst of codes 1 to 14 | at most 0.5 LSB | 0.338 LSB | ss_cold | met | albrix |
+| Largest distance of a ramp transition from its nominal level after calibration | at most 6 mV | 3.75 mV | ss_cold | met | albrix |
+| Earliest DEC change after the logic's clock, after full-scale steps | at least 0.1 ns | 0.1994 ns | ff_cold | met | albrix |
+| Latest DEC change after the logic's clock, on the ramp | at most 1 ns | 0.883 ns | ss_cold | met | albrix |
+| Model DNL after calibration, worst of codes 1 to 14 | at most 0.5 LSB | 0.237 LSB | ss_hot | met | albrix |
 | Model INL after calibration, against the nominal levels | at most 0.5 LSB | 0.273 LSB | ss_cold | met | albrix |
-| Clock edge to half-supply output split at 2 mV overdrive, extracted layout | at most 0.8 ns | 0.7874 ns | ss_cold | met | cmp_t140 |
+| Clock edge to half-supply output split at 2 mV overdrive, extracted layout | at most 0.8 ns | 0.788 ns | ss_cold | met | cmp_t140 |
 
 <!-- end of results table -->
 
-The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The kickback row is the kickback bench's worst over its three inputs, 2 mV either side of the threshold and held at both ends of the full scale; it misses at ff_cold with the input held at -160 mV, the bottom of the full scale, and stays at 2.4 mV or less near the threshold. The residual rows have no worst figure because 2 of the 40 samples at ss_cold and 1 at ss_hot gave none: the search homes in on the threshold, and there a decision was still between logic levels before the next evaluation. Rerun with reltol 1e-4 in place of the bench's 1e-3 (copies of the run folders of the clean-clone run of 82fac4d, whose figures equal these), the three samples give 4.125, 4.625 and 3.375 mV, so whether a decision there is still open at the next evaluation depends on the solver's tolerance (doc/notes/ci_time.rst). Over the samples that gave one, the residual reached 5.125 mV at ss_cold (two samples above 5 mV) and 4.125 mV at ss_hot, and the signed mean was -1.32 mV at ss_cold and -0.23 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt. The power row is the analog part on transistors, measured with the ladder off. The logic adds the flow's 2.10 mW estimate, about 3.81 mW in all against the 4 mW limit. The model rows come from the model bench's block runs with the comparator's mismatch and its .noise estimate (doc/notes/model.rst), and the agreement row compares the model at the transistor search's own trim codes with a 1 mV ramp at tt. The flow rows come from the kit's stock OpenROAD flow on the reworked logic, whose power the flow estimates at 2.10 mW after calibration (doc/notes/flow.rst, logic note).
+The table is typed out by `doc/results_table.py` from the two configurations' tables of that run. The kickback row is the kickback bench's worst over its three inputs, 2 mV either side of the threshold and held at both ends of the full scale; it misses at ff_cold with the input held at -160 mV, the bottom of the full scale, and stays at 2.4 mV or less near the threshold. The residual rows have no worst figure because 10 of the 40 samples at ss_cold and 7 at ss_hot gave none: the search homes in on the threshold, and there comparator 14 had not decided when CLKA fell, so DEC was still between logic levels before the next evaluation. Rerun with reltol 1e-4 in place of the bench's 1e-3 (copies of the run folders), samples 2 and 3 at ss_cold gave 2.625 and 2.875 mV, so whether a decision there is still open at the next evaluation depends on the solver's tolerance (doc/notes/ci_time.rst). Over the samples that gave one, the residual reached 4.375 mV at ss_cold and 4.875 mV at ss_hot, none above 5 mV, and the signed mean was -0.90 mV at ss_cold and +0.59 mV at ss_hot. The ENOB row takes 128 samples of 238.28125 MHz at tt. The power row is the analog part on transistors, measured with the ladder off. The logic adds the flow's 2.10 mW estimate, about 3.81 mW in all against the 4 mW limit. The model rows come from the model bench's block runs with the comparator's mismatch and its .noise estimate (doc/notes/model.rst), and the agreement row compares the model at the transistor search's own trim codes with a 1 mV ramp at tt. The flow rows come from the kit's stock OpenROAD flow on the reworked logic, whose power the flow estimates at 2.10 mW after calibration (doc/notes/flow.rst, logic note).
 
-The calibration ladder was halved to 16 kohm, with N_SETTLE 16 in place of 26, after that run (ladder note), and no whole CI run of it has ended yet. Its own bench runs with `signoff sim signoff/albrix.toml BENCH` on 2026-12-27, on the cells and benches of abcda91 and the model bench of 4401f66, with cmp_t140 extracted as in CI, gave the following. The ramp shows 16 codes and no reversal at every corner, with a transition error of 3.75 mV at ss_cold (5.75 mV in the table) and 2.25 mV at the other corners, and DEC changes between 0.1995 and 0.883 ns after the clock. The sine run gives 4.016 bit and 1.7126 mW at tt with CAL_SAT low, and the agreement bench 2.53 mV. The model's DNL and INL are 0.218 and 0.14 LSB at tt and 0.163 and 0.093 LSB at ff_cold, the logic bench has no failure, and the flow's setup and hold slacks are -0.12 and 0.097 ns. The residual bench gives a figure for 37 of the 40 samples at ss_cold and 39 of the 40 at ss_hot. The worst residual is 4.625 mV at both corners, none above 5 mV, and the signed mean is -0.46 mV at ss_cold and +0.69 mV at ss_hot, so both residual rows miss only through the four samples without a figure. The trim, decision and kickback benches hold no ladder, so their rows stand as in the table.
+This run is the first whole CI run with the 16 kohm calibration ladder and N_SETTLE 16 (ladder note), and with the trim drivers of cmp_t140 drawn in fewer fingers, 180 extracted devices instead of 220 (layout note). The samples without a residual figure rose from 3 and 1 of 40 in `signoff sim` runs of the 16 kohm ladder on the cell of 51e3557 to 10 and 7 here; each netlist draws every device's mismatch anew, so the two sets of samples are other circuits, and whether the new cell itself makes an open decision more likely was not found.
 
-The drawn cmp_t140 meets the decision-time row at every corner, with 0.7874 ns at ss_cold. The trim rows miss at ss_cold, where the drawn DP and DN wiring leaves a step of 2.3125 mV (design review W4), and the thresholds after a 0 and after a 1 lie 3.75 mV apart at ss_cold, on average over the samples of the residual bench. The ramp prints every transition level, and the levels of this run lie within 5.75 mV of nominal at every corner (transition 1 at ss_cold). The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
+The drawn cmp_t140 meets the decision-time row at every corner, with 0.788 ns at ss_cold. The trim rows miss at ss_cold, where the drawn DP and DN wiring leaves a step of 2.3125 mV (design review W4), and the thresholds after a 0 and after a 1 lie 3.9 mV apart at ss_cold, on average over the samples of the residual bench. The ramp prints every transition level, and the levels of this run lie within 3.75 mV of nominal at every corner. The residual is read at 0.25 mV resolution. The full table with every corner is in [doc/results.rst](doc/results.rst), typed out from the same run.
 
-![Ramp codes after calibration at the four corners, CI run of 2e7807e](doc/ramp_codes.png)
+![Ramp codes after calibration at the four corners, CI run of d1bf868](doc/ramp_codes.png)
 
-![DEC changes against the window of the logic's input delays, CI run of 2e7807e](doc/dec_window.png)
+![DEC changes against the window of the logic's input delays, CI run of d1bf868](doc/dec_window.png)
 
 The two plots are drawn by `doc/plots.py` (which needs matplotlib; the tests do not) from that run's ramp records. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
