@@ -222,6 +222,6 @@ cell of 51e3557, sg13g2_buf_1 on the trims  304.7 s     15089
 
 That is 17% less, with as many time points. Two earlier pairs of the same kind, with the first cuts of the layout note's table (168 and 176 devices), gave 19% less each. The figures differ, because ngspice draws the mismatch of every device in turn, so a netlist with other devices gives each sample another draw: this sample read 2.125 mV with the cell of 51e3557 and gave no figure with the new one. In the same runs sample 2 gave the same thresholds (141.375 and 137.875 mV) with sg13g2_buf_1 and with sg13g2_inv_1 on the trim pins, on the 168-device cell, so the drivers themselves move nothing there.
 
-The clean-clone CI run of d1bf868 (``bash .ci/run`` with an empty HOME, 2026-12-27, started at 09:56), the first whole run with the 16 kohm ladder, the trim drivers in fewer fingers and the inverters on the trim pins, ended green in 131 minutes (7878 s): spec group 6820 s and planted faults 967 s, with albrix SIGNOFF OPEN (every miss pending, its three faults caught) and cmp_t140 SIGNOFF PASS. Its deck runs summed to 48661 s of wall time: the 80 residual runs 23330 s (292 s a run), the ramps 11580 s, the trim runs 6839 s, the sine run 2960 s, the decision runs 2520 s and the kickback runs 1432 s; the agreement and model benches are commands and are not in that sum. Against the run of c4cebfc (312 s a residual run, 2840 s a ramp, 1527 s a trim run, 2886 s for the sine run) every bench took about as long or longer, although each now holds fewer devices and the side-by-side pairs above took 17% and 10% off a residual run. Taken together, this machine ran about 1.25 times slower that day than in the run of c4cebfc; that is an estimate from these times, as the machine's own speed was not measured apart. So the run missed the 120 minutes here, and whether it keeps to them on the landing machine depends on that machine's speed.
+The clean-clone CI run of d1bf868 (``bash .ci/run`` with an empty HOME, 2026-12-27, started at 09:56), the first whole run with the 16 kohm ladder, the trim drivers in fewer fingers and the inverters on the trim pins, ended green in 131 minutes (7878 s): spec group 6820 s and planted faults 967 s, with albrix SIGNOFF OPEN (every miss pending, its three faults caught) and cmp_t140 SIGNOFF PASS. Its deck runs summed to 48661 s of wall time: the 80 residual runs 23330 s (292 s a run), the ramps 11580 s, the trim runs 6839 s, the sine run 2960 s, the decision runs 2520 s and the kickback runs 1432 s; the agreement and model benches are commands and are not in that sum. Against the run of c4cebfc (312 s a residual run, 2840 s a ramp, 1527 s a trim run, 2886 s for the sine run) every bench took about as long or longer, although each now holds fewer devices and the side-by-side pairs above took 17% and 10% off a residual run. Taken together, this machine ran about 1.25 times slower that day than in the run of c4cebfc; that is an estimate from these times, as the machine's own speed was not measured apart. Run alone after the CI run, the residual deck of ss_cold sample 1 with the cell of 51e3557 and the 16 kohm ladder took 307 s of CPU; the same deck with the 32 kohm ladder took 296 s in the second round above, and the 16 kohm ladder took 10% off it side by side, so the machine alone ran about 1.15 times slower than then. So the run missed the 120 minutes here, and whether it keeps to them on the landing machine depends on that machine's speed.
 
 Ten of the 40 residual samples at ss_cold and seven at ss_hot gave no figure in that run, against three and one in the ``signoff sim`` runs of the 16 kohm ladder on the cell of 51e3557. In sample 2 at ss_cold, comparator 14 had not decided when CLKA fell, at a test input of 141.5 mV, and DEC stayed near 0.6 V until the next evaluation. Rerun with reltol 1e-4 in place of the deck's 1e-3 (copies of the run folders, ``ngspice -b``), samples 2 and 3 at ss_cold gave 2.625 and 2.875 mV; the record of sample 6 could not be read by the post script, because its times do not increase.
