@@ -212,7 +212,7 @@ Driver stubs among the trim stubs
     With the narrower driver sticks centred as before, the script's own spacing check found driver stubs in channel C 0.28 um from trim unit stubs of other nets (TB4 beside TB2, TB3 beside TB0), and the TB and TA tracks of channels A and B overlapping their neighbours' at the old link positions. Each stick now stands at a chosen x, with its TB and TA columns where the old sticks had columns of the same nets.
 
 Kickback up with the mux and tail in fewer fingers
-    The first cut of section Fewer fingers also drew the PMOS mux switches and XMTB in fewer, wider fingers, and the kickback at ff_cold rose from 4.05 to 4.39 mV. Cause: less wiring on GP and GN beside the mux, and more tail current in the wider XMTB fingers. Fix: both are drawn as before, and only the drivers changed.
+    The first cut of section Fewer fingers also drew the PMOS mux switches and XMTB in fewer, wider fingers, and the kickback at ff_cold rose from 4.05 to 4.39 mV. Cause: less wiring on GP and GN beside the mux, and, as the faster decision suggests (the tail current itself was not measured), more tail current in the wider XMTB fingers. Fix: both are drawn as before, and only the drivers changed.
 
 Open items
 ----------
